@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CONFIG := signoff/gull_radix.toml
+CORNERS := tt ss_cold ss_hot ff_hot
+COSIM := build/rtl/logic_cosim.vvp
+RTL := rtl/gull_radix_logic.sv
+
+.PHONY: all test unit rtl-check rtl-test signoff ramp-tt blocks clean
+
+all: $(COSIM)
+
+$(COSIM): $(RTL) benches/cosim/logic_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+rtl-check: $(RTL)
+	verilator --lint-only -Wall $(RTL)
+	yosys -q -p "read_slang $(RTL); synth -top gull_radix_logic; check -assert"
+
+unit:
+	$(PYTHON) -m unittest discover -s tests
+
+rtl-test: $(RTL) tests/rtl/sequencer_tb.sv
+	mkdir -p build/tests
+	iverilog -g2012 -Wall -o build/tests/sequencer_tb $^
+	vvp -n build/tests/sequencer_tb
+
+test: all unit rtl-check rtl-test
+
+signoff: all
+	signoff run $(CONFIG)
+
+ramp-tt: all
+	signoff sim $(CONFIG) ramp --corner tt
+
+# each block's shortest bench at the corners and their crossings, outside ci
+blocks: all
+	for bench in clockgen comparator switches ota bias; do \
+	  for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) block_$$bench --corner $$corner || true; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

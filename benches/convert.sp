@@ -1,0 +1,39 @@
+gull-radix dc levels converted by the whole loop, and its power
+.include loop_harness.sp
+.include sg13g2_stdcell.spice
+
+* six levels, one a frame from 2.2345 us, each changed mid-frame, away from the sampling in cycle 0
+* their spacing is no whole number of lsbs, so the quantisation error differs from level to level
+vinputp inputp 0 pwl(0 {vdd/2-0.19035} 2.7345u {vdd/2-0.19035} 2.7445u {vdd/2-0.11555} 3.7345u {vdd/2-0.11555}
++ 3.7445u {vdd/2-0.03965} 4.7345u {vdd/2-0.03965} 4.7445u {vdd/2+0.0359} 5.7345u {vdd/2+0.0359}
++ 5.7445u {vdd/2+0.11215} 6.7345u {vdd/2+0.11215} 6.7445u {vdd/2+0.18695})
+vinputn inputn 0 pwl(0 {vdd/2+0.19035} 2.7345u {vdd/2+0.19035} 2.7445u {vdd/2+0.11555} 3.7345u {vdd/2+0.11555}
++ 3.7445u {vdd/2+0.03965} 4.7345u {vdd/2+0.03965} 4.7445u {vdd/2-0.0359} 5.7345u {vdd/2-0.0359}
++ 5.7445u {vdd/2-0.11215} 6.7345u {vdd/2-0.11215} 6.7445u {vdd/2-0.18695})
+vcalibrate calsource 0 0
+vrepeat2 repeat2 0 0
+vrepeat1 repeat1 0 0
+vrepeat0 repeat0 0 {vdd}
+
+.control
+set xtrtol=7
+tran 1n 9.3u
+rusage time
+let drawn = -(v(supply)*i(vsupply) + v(refpos)*i(vrefpos) + v(refneg)*i(vrefneg) + v(common)*i(vcommon))
+meas tran drawn_power avg drawn from=2.25u to=9.23u
+let power_mw = drawn_power*1e3
+print power_mw
+set wr_singlescale
+set wr_vecnames
+let input = v(insp)-v(insn)
+let a_bottom = v(xdut.a_sp)-v(xdut.a_sn)
+let b_bottom = v(xdut.b_sp)-v(xdut.b_sn)
+let a_out = v(xdut.a_op)-v(xdut.a_on)
+let b_out = v(xdut.b_op)-v(xdut.b_on)
+let p1e = v(xdut.p1e)
+let p2e = v(xdut.p2e)
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+wrdata waves.txt input a_bottom b_bottom a_out b_out p1e p2e p1 p2
+.endc
+.end

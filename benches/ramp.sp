@@ -1,0 +1,30 @@
+gull-radix slow ramp converted by the whole loop
+.include loop_harness.sp
+.include sg13g2_stdcell.spice
+
+* frames start at 2.2345 us and repeat every 1 us; 17 frames run, so that 16 are reported
+vinputp inputp 0 pwl(0 {vdd/2-0.195} 2.2u {vdd/2-0.195} 18.3u {vdd/2+0.195} 19.3u {vdd/2+0.195})
+vinputn inputn 0 pwl(0 {vdd/2+0.195} 2.2u {vdd/2+0.195} 18.3u {vdd/2-0.195} 19.3u {vdd/2-0.195})
+vcalibrate calsource 0 0
+vrepeat2 repeat2 0 0
+vrepeat1 repeat1 0 0
+vrepeat0 repeat0 0 {vdd}
+
+.control
+set xtrtol=7
+tran 1n 19.3u
+rusage time
+set wr_singlescale
+set wr_vecnames
+let input = v(insp)-v(insn)
+let a_bottom = v(xdut.a_sp)-v(xdut.a_sn)
+let b_bottom = v(xdut.b_sp)-v(xdut.b_sn)
+let a_out = v(xdut.a_op)-v(xdut.a_on)
+let b_out = v(xdut.b_op)-v(xdut.b_on)
+let p1e = v(xdut.p1e)
+let p2e = v(xdut.p2e)
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+wrdata waves.txt input a_bottom b_bottom a_out b_out p1e p2e p1 p2
+.endc
+.end

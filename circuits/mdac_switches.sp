@@ -1,0 +1,125 @@
+* gate booster
+* The gate goes to a fixed level near vcm + vdd instead of tracking the switch source. The cap
+* is refilled by an nmos whose gate is the boost node of a booster in the other phase, because a
+* pmos from vcm has no gate drive at ss_cold. The small hold pmos ties the cap to vcm while the
+* gate is low, so that it rests there in power-down.
+.subckt booster enable gate boost pump vcm vdd vss params: side=20u pass=2u length=0.5u
+xcap boost enable cap_cmim w={side} l={side}  ; about twelve times the gate load it drives
+xpass gate vcm boost boost sg13_lv_pmos w={pass} l={length}  ; long l: little leakage from vcm in power-down
+xrefill boost pump vcm vss sg13_lv_nmos w=1u l=0.13u  ; refills the cap within one phase
+xhold boost gate vcm boost sg13_lv_pmos w=0.3u l=0.5u  ; minimum, small loss at the start of each boost
+xrelease gate vdd enable vss sg13_lv_nmos w=2u l=0.13u  ; fast gate discharge limits the forward bias of the pass drain
+
+* plate, well and wire loads
+xplate enable vss cparasitic c={side*side*1.5e-5}
+xwell boost vss cparasitic c=5f
+xwire gate vss cparasitic c=5f
+.ends booster
+
+.subckt mdac_switches extp extn loopp loopn sbp sbn fbp fbn tp tn outp outn vrefp vrefn vcm vcmi
++ p1 p1b p1e p1eb p2 p2b sel_ext zero dp dn pd vdd vss
+
+* static controls
+xrun_on run pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; static
+xrun_off run pd vss vss sg13_lv_nmos w=0.3u l=0.13u  ; static
+xselect_on select_bar sel_ext vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; static
+xselect_off select_bar sel_ext vss vss sg13_lv_nmos w=0.3u l=0.13u  ; static
+
+* phase drivers
+* The clock generator holds every phase low in power-down and the comparator holds dp and dn
+* low, so no driver needs a power-down input. The three phase drivers source every enable, and
+* one series device in their supply cuts their leakage in power-down.
+xawake awake pd vdd vdd sg13_lv_pmos w=24u l=0.13u  ; one driver switches at a time and pulls the supply down 0.16 v at most
+xreset_on reset_enable p1b awake vdd sg13_lv_pmos w=6u l=0.13u  ; feeds the reset booster and the input select
+xreset_off reset_enable p1b vss vss sg13_lv_nmos w=2u l=0.13u  ; a third of the pull-up, the release sets the gate fall
+
+* input select
+xlive live zero reset_enable vdd sg13_lv_pmos w=8u l=0.13u  ; in series with the select, fast rise of the input gates
+xlive_off live p1b vss vss sg13_lv_nmos w=1u l=0.13u  ; full low in the gap, where the short enable reads it
+xlive_zero live zero vss vss sg13_lv_nmos w=0.5u l=0.13u  ; static, keeps the short closed during an input short
+xext_on ext_enable select_bar live vdd sg13_lv_pmos w=8u l=0.13u  ; as xlive
+xloop_on loop_enable sel_ext live vdd sg13_lv_pmos w=8u l=0.13u  ; as xlive
+xext_off ext_enable p1b vss vss sg13_lv_nmos w=1u l=0.13u  ; fall is not timing critical
+xloop_off loop_enable p1b vss vss sg13_lv_nmos w=1u l=0.13u  ; fall is not timing critical
+
+* top plates and the bottom-plate reset
+* The short closes when p1e rises and opens when the selected input switch starts to close.
+xtop_on top_enable p1eb awake vdd sg13_lv_pmos w=4u l=0.13u  ; drives both top-plate gates
+xtop_off top_enable p1eb vss vss sg13_lv_nmos w=3u l=0.13u  ; fast fall sets the sampling instant
+xshort_on1 short_a live awake vdd sg13_lv_pmos w=8u l=0.13u  ; precharged while the input is idle
+xshort_on2 short_enable p1eb short_a vdd sg13_lv_pmos w=8u l=0.13u  ; clocked device last, fast rise at the start of the gap
+xshort_off1 short_enable p1eb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small
+xshort_off2 short_enable live vss vss sg13_lv_nmos w=1u l=0.13u  ; opens the short before the input switches close
+
+* amplify phase and dac decode
+* The decision lines reach only small gates. The two bar nodes are precharged while p2 is low
+* and one of them discharges at the p2 edge, so a decision that changes late in p2 leaves its
+* dac switch closed until p2 ends.
+xflip_on flip_enable p2b awake vdd sg13_lv_pmos w=8u l=0.13u  ; flip booster and the mid driver
+xflip_off flip_enable p2b vss vss sg13_lv_nmos w=2u l=0.13u  ; fast fall before the gap
+xdacp_pre dacp_bar p2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; precharge within the gap
+xdacn_pre dacn_bar p2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; precharge within the gap
+xdacp_eval dacp_bar dp foot vss sg13_lv_nmos w=1u l=0.13u  ; small load on the comparator output
+xdacn_eval dacn_bar dn foot vss sg13_lv_nmos w=1u l=0.13u  ; small load on the comparator output
+xfoot foot p2 vss vss sg13_lv_nmos w=3u l=0.13u  ; shared, only one branch discharges
+xdacp_on dacp_enable dacp_bar awake vdd sg13_lv_pmos w=4u l=0.13u  ; dac booster within 1 ns
+xdacp_off dacp_enable dacp_bar vss vss sg13_lv_nmos w=1u l=0.13u  ; fall is not timing critical
+xdacn_on dacn_enable dacn_bar awake vdd sg13_lv_pmos w=4u l=0.13u  ; dac booster within 1 ns
+xdacn_off dacn_enable dacn_bar vss vss sg13_lv_nmos w=1u l=0.13u  ; fall is not timing critical
+xmid_on1 mid_a dp flip_enable vdd sg13_lv_pmos w=3u l=0.13u  ; mid short gate within 1 ns
+xmid_on2 mid_enable dn mid_a vdd sg13_lv_pmos w=3u l=0.13u  ; as above
+xmid_off1 mid_enable p2b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small
+xmid_off2 mid_enable dp vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small
+xmid_off3 mid_enable dn vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small
+
+* boosters, phase 1 ones refilled in phase 2 and the other way round
+xboot_ext ext_enable ext_gate ext_boost flip_boost vcm vdd vss booster side=28u pass=5u  ; four 14 um switches
+xboot_loop loop_enable loop_gate loop_boost flip_boost vcm vdd vss booster side=28u pass=5u  ; four 14 um switches
+xboot_reset reset_enable reset_gate reset_boost flip_boost vcm vdd vss booster side=12u pass=2u  ; two 4 um switches
+xboot_flip flip_enable flip_gate flip_boost reset_boost vcm vdd vss booster side=23u pass=4u  ; two 16 um switches
+xboot_short short_enable short_gate short_boost flip_boost vcm vdd vss booster side=21u pass=5u length=0.3u  ; two 12 um shorts, fast pass for the 1 ns gap
+xboot_dacp dacp_enable dacp_gate dacp_boost reset_boost vcm vdd vss booster side=17u pass=3u length=0.3u  ; 14 and 4 um switches, fast pass
+xboot_dacn dacn_enable dacn_gate dacn_boost reset_boost vcm vdd vss booster side=17u pass=3u length=0.3u  ; as above
+
+* sampling
+xext_sp extp ext_gate sbp vss sg13_lv_nmos w=14u l=0.13u  ; below 200 ohm at 0.745 v, ss_cold
+xext_fp extp ext_gate fbp vss sg13_lv_nmos w=14u l=0.13u  ; as above
+xext_sn extn ext_gate sbn vss sg13_lv_nmos w=14u l=0.13u  ; as above
+xext_fn extn ext_gate fbn vss sg13_lv_nmos w=14u l=0.13u  ; as above
+xloop_sp loopp loop_gate sbp vss sg13_lv_nmos w=14u l=0.13u  ; below 200 ohm at 0.745 v, ss_cold
+xloop_fp loopp loop_gate fbp vss sg13_lv_nmos w=14u l=0.13u  ; as above
+xloop_sn loopn loop_gate sbn vss sg13_lv_nmos w=14u l=0.13u  ; as above
+xloop_fn loopn loop_gate fbn vss sg13_lv_nmos w=14u l=0.13u  ; as above
+xtop_p vcmi top_enable tp vss sg13_lv_nmos w=16u l=0.13u  ; below 200 ohm at vcmi, ss_cold
+xtop_n vcmi top_enable tn vss sg13_lv_nmos w=16u l=0.13u  ; as above
+xtop_short tp short_enable tn vss sg13_lv_nmos w=32u l=0.13u  ; the top plates carry most of the differential charge left in the 1 ns gap at ff_hot
+
+* output reset and flip
+xreset_p vcm reset_gate outp vss sg13_lv_nmos w=4u l=0.13u  ; 400 ohm at ss_cold is ample for a reset
+xreset_n vcm reset_gate outn vss sg13_lv_nmos w=4u l=0.13u  ; as above
+xflip_p outp flip_gate fbp vss sg13_lv_nmos w=16u l=0.13u  ; below 200 ohm at 0.745 v, ss_cold
+xflip_n outn flip_gate fbn vss sg13_lv_nmos w=16u l=0.13u  ; as above
+
+* p to n shorts
+xshort_s sbp short_gate sbn vss sg13_lv_nmos w=12u l=0.13u  ; erases 1.3 pf within the 1 ns gap at ff_hot
+xshort_f fbp short_gate fbn vss sg13_lv_nmos w=12u l=0.13u  ; as above
+xmid sbp mid_enable sbn vss sg13_lv_nmos w=20u l=0.6u  ; long l conducts at mid-rail without a booster, 600 ohm across is 300 per side
+
+* dac
+xdacp_p vrefp dacp_gate sbp vss sg13_lv_nmos w=14u l=0.13u  ; below 300 ohm at vrefp, ss_cold
+xdacp_n vrefn dacp_gate sbn vss sg13_lv_nmos w=4u l=0.13u  ; below 300 ohm at vrefn, ss_cold
+xdacn_p vrefp dacn_gate sbn vss sg13_lv_nmos w=14u l=0.13u  ; below 300 ohm at vrefp, ss_cold
+xdacn_n vrefn dacn_gate sbp vss sg13_lv_nmos w=4u l=0.13u  ; below 300 ohm at vrefn, ss_cold
+
+* power-down ties
+* The plates rest at vcm, so that no switch leaks and the top plates see no common-mode step
+* when the plates return to the inputs after wake-up. The outputs are held high for the core.
+xtie_sp vcm pd sbp vss sg13_lv_nmos w=0.3u l=0.6u  ; small, long l conducts at vcm without a boost
+xtie_sn vcm pd sbn vss sg13_lv_nmos w=0.3u l=0.6u  ; as above
+xtie_fp vcm pd fbp vss sg13_lv_nmos w=0.3u l=0.6u  ; as above
+xtie_fn vcm pd fbn vss sg13_lv_nmos w=0.3u l=0.6u  ; as above
+xtie_op outp run vdd vdd sg13_lv_pmos w=0.5u l=0.2u  ; small, l 0.2 for leakage
+xtie_on outn run vdd vdd sg13_lv_pmos w=0.5u l=0.2u  ; as above
+xtie_tp tp pd vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum, leaks little into the top plate
+xtie_tn tn pd vss vss sg13_lv_nmos w=0.3u l=0.13u  ; as above
+.ends mdac_switches

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each
+case below was worked by hand or with behavioural arithmetic; none was simulated by the reviewers. A second reading
+of the plan added cases S1 to S4, which were then checked against the first cut. The covering test names the bench
+or test in this repository, or says that the part is not built yet, in which case the row of the pending list that
+holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Captures 3 and 4 with the first decision free: stage A leaves about +-0.86 Vref, and forcing the second
+       decision against it drives the residue to -2.4 Vref.
+     - fatal
+     - In captures 3 and 4 the comparator latches mid at the first strobe, so stage A amplifies the shorted input
+       with its Cs bottom plates shorted p to n (a differential dac of zero) and stage B starts near zero.
+     - sequencer test (stage A at mid-scale in kinds 3 and 4); loop bench prints the peak residue of the captures;
+       radix rows pending until the solve is built
+   * - R2
+     - Mid-rail transmission gates at ss, -40 C, 1.08 V do not conduct (NMOS Vth 0.55 V plus body effect against
+       0.54 V of drive).
+     - fatal
+     - Sampling, flip, output-reset and bottom-plate short switches are bootstrapped to a constant Vgs of about VDD.
+     - switch block bench at ss_cold; convert at ss_cold (pending until the corners are run)
+   * - R3
+     - Power-down at ff_hot: a long sg13_lv NMOS at Vgs = 0 leaks up to 85 nA/um, so the bias alone can exceed 5 uA.
+     - serious
+     - Every branch in power-down is cut by a short or PMOS device that leaks little, and every node is tied.
+     - powerdown bench (pd_current at ff_hot)
+   * - D1
+     - With the comparator pairs on the MDAC outputs, the cycle 0 decision reads stage B's stale output, not the
+       input (345 LSB of error for half of all samples).
+     - fatal
+     - The pair strobed at the end of phase 1 sits on A's Cs bottom plates and the phase 2 pair on B's; each strobe
+       fires after the early phase has opened the top plates.
+     - ramp and convert print cycle0_sign_errors, the frames whose first decision disagrees with an input outside
+       +-31 mV
+   * - D2
+     - An OTA output offset of +8 mV moves the all-ones point to 0.391 V, so the top codes need inputs beyond full
+       scale, and at ss_cold the residue passes the swing.
+     - serious
+     - References at VDD/2 +- 0.205 V (2.5 % over-range), encoder saturating at 0 and 1023, OTA offset budgeted as a
+       residue shift.
+     - the harness sets the references; model DNL over mismatch and the encoder are not built yet
+       (gull_radix:spec:dnl_mismatch)
+   * - D3
+     - After a long power-down at a hot corner the CMFB charge is lost, and from a discharged start the CMFB needs
+       2.6 us plus 0.5 us of bias.
+     - serious
+     - Every node is tied in power-down and the CMFB capacitors are preset from the bias's CMFB reference; the logic
+       waits 2 us of elapsed time before the first capture.
+     - wakeup bench (ss_cold) and startup (every corner), both from a discharged power-down
+   * - D4
+     - The loop bench simulating the whole calibration through the solve takes 20 to 43 minutes a corner.
+     - serious
+     - The transient ends after the captures (one pass), the captured decisions are solved outside the transient,
+       and convert is a bench of its own. The CPU rate is measured on the real netlist.
+     - CPU seconds per microsecond printed by every loop bench and recorded in the README
+   * - D5
+     - One capture of each kind gives a radix spread of 0.08 to 0.11 %, and 5 to 7 % of calibrations a DNL beyond
+       0.5 LSB.
+     - serious
+     - Each sequence is captured up to four times (repeat input, default 4) and the decision differences are summed.
+     - sequencer test (two passes); dnl, radix_spread and cal_cycles pending until the model and solve exist
+   * - D6
+     - model_agreement at tt with the model's noise on scatters by 0.05 to 0.1 %.
+     - serious
+     - The agreement run uses the noiseless model, as the transistors are noiseless.
+     - not built yet (gull_radix:spec:model_agreement)
+   * - D7
+     - At ss_hot, 1.08 V the output stack's Vdsat grows to 0.18 to 0.26 V, so the swing shrinks below +-0.2 V and the
+       gain depends on the residue.
+     - serious
+     - Output stack sized at ss_hot for Vdsat of 0.15 V or less, cascodes biased from replicas, open-loop gain
+       checked at 0.335 and 0.745 V at both ss corners.
+     - OTA block bench (gain at the swing ends); convert at ss_hot
+   * - D8
+     - Captures of 21 cycles put the forced stage-A decision of every second capture in stage B.
+     - serious if built
+     - Captures of 20 cycles, each launched on a phase 2 cycle so that its cycle 0 is phase 1; a frame that finds
+       phase 2 in its cycle 0 is dropped and relaunched.
+     - sequencer test (a frame starting on phase 2 fails it)
+   * - D9
+     - The sampling MDAC's bottom plates still hold the last dac level, so the amplifying OTA starts from a state that
+       depends on the previous residue.
+     - minor
+     - Bottom plates shorted p to n in the non-overlap gap before sampling, with the top plates at vcmi (see S2).
+     - clock generator bench (reset interval at every corner); switch block bench (charge left after the reset)
+   * - D10
+     - w0 = 1 does not fit Q0.24, e reaches +-4.3, and the all-ones sum wraps to code 2.
+     - minor
+     - Weights Q1.23, accumulators signed with 3 integer bits, encoder saturation.
+     - not built yet (the solve and encoder, gull_radix:spec:logic_failures)
+   * - S1
+     - The ENOB and INL rows use a straight-line stage model, so OTA gain compression near full output (about 1 LSB
+       at the ends at ss_hot) is never counted.
+     - serious
+     - The model must take each stage's measured transfer per decision, including the fit residual, at every corner
+       and sample; the straight-line fit serves the radix rows only. The loop benches print the largest fit
+       residual of each stage.
+     - model not built yet (gull_radix:spec:enob, gull_radix:spec:inl)
+   * - S2
+     - Shorting the bottom plates in the gap leaves the old sample on the floating top plates, so the next sample
+       carries history that no radix absorbs.
+     - serious
+     - The early phase rises at the start of the gap, so the top plates are at vcmi while the bottom plates are
+       shorted; the gap is set by an RC delay and lies between 1 ns at ff_hot and 3 ns at ss_cold.
+     - clock generator bench (reset_ns at every corner); switch block bench (two different preceding samples)
+   * - S3
+     - No edge is agreed between the logic's controls and the analog phases, so sel_ext can change before the top
+       plates open, and ph and dec can be read on either side of their change.
+     - serious
+     - The logic launches every control and samples dec and ph on the falling clock edge; the phases turn over on the
+       rising edge; the comparator latches force, force value and mid at its strobe.
+     - sequencer test; loop benches with the logic in d_cosim; port constraints in the flow are not built yet
+       (gull_radix:spec:setup_slack)
+   * - S4
+     - The power-down bench counts the supply only, while off switches to the references, vcm and the inputs leak
+       from those sources at ff_hot.
+     - serious
+     - pd_current sums the magnitudes of the currents from the supply, both references, vcm and both inputs, with
+       the input at positive full scale.
+     - powerdown bench

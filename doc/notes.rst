@@ -1,0 +1,150 @@
+Design notes
+============
+
+Failures met while the first cut was built, each with its cause and the fix that was kept. Figures name the bench
+and corner that showed them.
+
+Clock generator
+---------------
+
+Divider toggled at the release of power-down
+   The first phase after power-down came from the release itself, not from a clock edge (block_clockgen, tt). The
+   gate that stops the clock in power-down held the internal clock high, so the slave latch was transparent and the
+   release acted as a rising edge. The clock is now gated low (``ck = clk & !pd``), so the first rising edge after
+   the release starts phase 1.
+
+Operating point failed at ss_cold
+   Gmin and source stepping both failed on the divider's latch loops with the rppd delay resistors at -40 C
+   (block_clockgen, ss_cold). Every deck now sets ``rshunt=1e12``, which gives each node a 1 Tohm path to ground
+   and lets gmin stepping finish. It draws 1.3 pA a node at 1.32 V, far below any current the benches report.
+
+Gap and early lead over corners
+   With gate delays alone the gap would scale by about three between ff_hot and ss_cold, which the budget of 1 to
+   3 ns cannot take. The gap and the early lead are set by rppd and cap_cmim delays, which move by about 20 %
+   over corners. First values (5.2 kohm and 100 fF for the lead) gave 0.92 ns of lead at tt and 1.01 ns at
+   ss_cold; the final ones give a lead of 0.36 to 0.91 ns and a gap of 1.04 to 2.48 ns from ff_hot to ss_cold.
+
+OTA and bias
+------------
+
+Gain too low for the swing
+   A plain folded cascode reached about 50 dB (block_ota, every corner, worst at ss_hot) because the NMOS Early
+   voltage is about 1 V at 0.15 to 0.2 V of Vds. The NMOS cascodes are now gain-boosted against a PTAT fold-node
+   reference (vbnc), which gives 67.9 dB at the swing ends at tt and 60.0 dB at ss_hot.
+
+Wide single-finger devices
+   A 200 um PMOS drawn as one finger passed 50 nA (every corner). Wide devices are split into fingers of 5 um or
+   less, with equal finger widths in each mirror.
+
+Booster wind-up at ss_cold
+   With the PMOS sources below half the tail current, the cascode cut off while slewing and the fold node
+   collapsed: 60 mV of overshoot and 77 ns to settle. The sources now carry 65 uA, more than half the 120 uA tail.
+
+Slow settling at ss_hot
+   tau was about 11 ns because the real load is about 4.4 pF with worst-case capacitors and self-loading, not
+   3.6 pF. The tail went to 120 uA and the input pair to 240/0.15 um.
+
+Output stack leaking in power-down
+   With the switch block holding the outputs high, the NMOS stack under each output leaked 0.67 uA per side at
+   ff_hot, 5.1 uA for the whole loop. A short footer under the sinks opens in power-down, with its replica in the
+   vcmfb branch, so the common mode is not moved.
+
+Bias start-up overshoot
+   The first start-up device drove the reference current to 11 times its final value and pushed settling past
+   1 us. It is now 0.3/0.13 um. The vcmi follower leaked 0.43 uA in power-down at ff_hot until its drain was hung
+   from the internal power-down rail.
+
+Switch block
+------------
+
+Booster recharge at ss_cold
+   The boost capacitors were refilled from vcm through a PMOS with its gate at 0 V, and the boosted gate sagged
+   from 1.56 V to 1.43 V within four cycles (block_switches, ss_cold). Each capacitor is now refilled by an NMOS
+   whose gate is the boosted node of the booster that runs in the other phase.
+
+Plain PMOS switch to vrefp
+   A 42/0.3 um PMOS read as 4.4 kohm at tt, near weak inversion with about 0.8 V of drive and body effect, and
+   would have leaked 120 nA in power-down. The dac switches are boosted NMOS.
+
+Gap reset too slow
+   The old sample was left at 1.6 to 2 % at tt and 15 % at ff_hot (by charge) because the erase path ran through
+   both top-plate switches to vcmi and the short's booster turned on late. Wider shorts, a faster booster stack, a
+   tp-to-tn short and a decoupled gated rail bring it to 0.43 % at ff_hot with the 1 ns gap.
+
+Top-plate short opening at the sampling instant
+   Driven from the early phase, the tp-to-tn short opened together with the top-plate switches and left
+   +-300 uV of differential error that followed the sample. It is now driven from the short enable, which ends
+   before the early phase falls (+-70 to 124 uV left, mostly a gain error).
+
+Comparator
+----------
+
+State-dependent hysteresis
+   The first StrongARM decided +1 at every input within 20 mV (block_comparator, tt) because the output latch
+   loaded the two latch nodes differently according to its stored state. The loads are now state-independent.
+
+Idle pair moving the threshold
+   With +-0.1 V on the idle pair, the threshold moved by 4.8 mV at ss_cold through the shared floating tail. Each
+   pair reaches the drain nodes through its own cascode, and the idle pair is cut off.
+
+Offset at ff_hot
+   A plain StrongARM showed 9.7 mV of offset sigma over 16 seeds at ff_hot, where the latch thresholds leave almost
+   no integration gain. A double-tail latch stage brings it to about 3 mV sigma (10 mV at 3 sigma, inside the
+   12 mV budget).
+
+Mid-scale latched on the wrong edge
+   mid changes at the falling clock edge while a strobe is still high, so latching it on the strobe let a late
+   change reach the dac. The mid bit is latched when the latch resolves.
+
+Loop
+----
+
+Input released in the middle of cycle 0
+   The first ramp sampled the input for half of cycle 0 and stage B's output for the rest, so the codes did not
+   follow the ramp (ramp, tt). The logic cleared sel_ext at the falling edge in cycle 0 instead of cycle 1. It now
+   holds sel_ext and zero until the falling edge of cycle 1, and the sequencer test checks the selection at the
+   rising edge that ends cycle 0.
+
+Sampling instant inside the top-plate switch's turn-off
+   Residues taken where the early phase crossed half the supply carried the top-plate switch's injection, a step
+   of up to 0.65 mV. They are now taken where the early phase has fallen by a tenth of its swing.
+
+Quantisation hidden by evenly spaced levels
+   The first convert levels were 96 LSB apart, so every level had the same quantisation error and the line fit
+   removed it (0.004 LSB). The levels are now spaced by fractions of an LSB.
+
+Simulation
+----------
+
+Time step limited by the print step
+   A 1.8 us clock-generator run took 198 s with 91,000 time points. ngspice takes the maximum step from the print
+   step when that is the smaller, and the deck had ``.tran 20p``. With ``.tran 2n`` the same run took 28 s with
+   5,300 points and the same delays within 4 ps.
+
+XSPICE lowers the truncation tolerance
+   Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit. With the logic in d_cosim this
+   nearly doubled the loop's CPU time (463 s against 248 s for 0.4 us). The decks set ``xtrtol=7`` before the
+   transient.
+
+CPU time of the whole loop
+   The first assembled loop ran at about 600 s of CPU per microsecond with reltol 1e-5, against the 45 to 65 s
+   that the plan assumed for 300 devices. The loop has about 480 devices, and the kit's PSP model (gate current,
+   GIDL and impact ionisation enabled) costs about 7 ms per Newton iteration for the whole netlist. reltol 1e-4
+   gave 2.4 times, and chgtol 1e-13 another 1.8 times, for about 90 s per microsecond.
+
+Tolerance of the loop benches
+   reltol 1e-4 and chgtol 1e-13 replace the plan's reltol 1e-5. Convert at tt was run with both halved: the fitted
+   radices moved by 0.0043 % (A) and 0.0032 % (B), inside the 0.005 % that the plan allows, and the worst code error
+   by 0.0002 LSB, at 1.8 times the CPU time.
+
+Wake-up judged on ripple
+   The first wake-up measurement required every bias line to stay within 0.5 mV of its final value, and no line ever
+   did (wakeup, every corner), because the switching puts 0.6 to 30 mV of ripple on them. Each line is now sampled
+   once per bit cycle where a top-plate switch opens. The bias current is judged on vbp and vbn, the gates of the
+   current sources, and vcmi is printed only, since its level moves with the load when conversions start.
+
+Ramp over its time limit
+   The ramp bench needed more than 45 minutes of one core in the whole run (ramp, tt), against the 25 minutes that
+   the plan allows a ramp run, because the loop runs at 110 to 200 s of CPU per microsecond with about 480 devices
+   instead of the 300 that the plan assumed. Its limit is raised to 75 minutes. Fewer devices in the switch blocks,
+   the comparator and the clock generator are the way back to the plan's budget.

@@ -1,0 +1,61 @@
+"""Wake-up figures: time from the release of power-down until the bias current and each OTA's output common mode settle.
+
+Every line is sampled once per bit cycle, where a top-plate switch opens, so that the ripple of the switching does not
+count. The bias current is judged on the gates of the current sources, vbp and vbn: 0.5 mV there is about 1 % of the
+current at their gm/Id. The output common mode is judged at the end of each amplify phase.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy
+
+from . import waves
+
+CURRENT_GATES = ("vbp", "vbn")
+OTHER_LINES = ("vbpc", "vbnc", "vcmi", "vcmfb")
+GATE_BAND = 0.5e-3
+COMMON_BAND = 2e-3
+MARGIN = 0.5e-6
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    table = waves.read_table(pathlib.Path(args.folder) / "waves.txt")
+    time, swing = table["time"], float(numpy.max(table["p1e"]))
+    releases = waves.crossings(time, table["powerdown"], 0.5 * swing, "fall")
+    if not releases.size:
+        raise waves.WaveError("power-down was never released")
+    release, end = float(releases[-1]), float(time[-1])
+
+    def instants(edge):
+        found = waves.crossings(time, table[edge], 0.9 * swing, "fall")
+        found = found[found > release]
+        if found.size < 8:
+            raise waves.WaveError(f"too few cycles after the release on {edge}")
+        return found
+
+    def settled(name, edge, band):
+        moments = instants(edge)
+        samples = waves.sample(time, table[name], moments)
+        return waves.settling_time(moments, samples, samples[-1], band)
+
+    judged = {name: settled(name, "p1e", GATE_BAND) for name in CURRENT_GATES}
+    judged["a_common"] = settled("a_common", "p2e", COMMON_BAND)
+    judged["b_common"] = settled("b_common", "p1e", COMMON_BAND)
+    for name, when in judged.items():
+        if when > end - MARGIN:
+            raise waves.WaveError(f"{name} had not settled {MARGIN * 1e6:g} us before the end of the record")
+        print(f"settle_{name}_us = {max(when - release, 0.0) * 1e6:.4g}")
+    for name in OTHER_LINES:
+        print(f"settle_{name}_us = {max(settled(name, 'p1e', GATE_BAND) - release, 0.0) * 1e6:.4g}")
+    print(f"settle_us = {max(max(judged.values()) - release, 0.0) * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

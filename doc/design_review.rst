@@ -22,19 +22,21 @@ holds it is named.
      - fatal
      - In captures 3 and 4 the comparator latches mid at the first strobe, so stage A amplifies the shorted input
        with its Cs bottom plates shorted p to n (a differential dac of zero) and stage B starts near zero.
-     - sequencer test (stage A at mid-scale in kinds 3 and 4); loop bench prints the peak residue of the captures;
-       radix rows pending until the solve is built
+     - sequencer test (stage A at mid-scale in kinds 3 and 4); loop bench, peak residue of the captures 351 mV
+       against 410 mV at every corner; radix rows open until the solve is built
    * - R2
      - Mid-rail transmission gates at ss, -40 C, 1.08 V do not conduct (NMOS Vth 0.55 V plus body effect against
        0.54 V of drive).
      - fatal
-     - Sampling, flip, output-reset and bottom-plate short switches are bootstrapped to a constant Vgs of about VDD.
-     - switch block bench at ss_cold; convert at ss_cold (pending until the corners are run)
+     - Sampling, flip, output-reset, dac and bottom-plate short switches have boosted gates. The boost goes to a
+       fixed level of about vcm + 0.9 VDD rather than tracking the source, which leaves at least 0.77 V of Vgs at
+       the top of the range at ss_cold.
+     - switch block bench at ss_cold (sampling switch 168 ohm at 0.745 V); convert at ss_cold (0.404 LSB)
    * - R3
      - Power-down at ff_hot: a long sg13_lv NMOS at Vgs = 0 leaks up to 85 nA/um, so the bias alone can exceed 5 uA.
      - serious
      - Every branch in power-down is cut by a short or PMOS device that leaks little, and every node is tied.
-     - powerdown bench (pd_current at ff_hot)
+     - powerdown bench (pd_current, 3.33 uA at ff_hot)
    * - D1
      - With the comparator pairs on the MDAC outputs, the cycle 0 decision reads stage B's stale output, not the
        input (345 LSB of error for half of all samples).
@@ -42,7 +44,7 @@ holds it is named.
      - The pair strobed at the end of phase 1 sits on A's Cs bottom plates and the phase 2 pair on B's; each strobe
        fires after the early phase has opened the top plates.
      - ramp and convert print cycle0_sign_errors, the frames whose first decision disagrees with an input outside
-       +-31 mV
+       +-31 mV (0 at every corner in convert)
    * - D2
      - An OTA output offset of +8 mV moves the all-ones point to 0.391 V, so the top codes need inputs beyond full
        scale, and at ss_cold the residue passes the swing.
@@ -63,7 +65,9 @@ holds it is named.
      - serious
      - The transient ends after the captures (one pass), the captured decisions are solved outside the transient,
        and convert is a bench of its own. The CPU rate is measured on the real netlist.
-     - CPU seconds per microsecond printed by every loop bench and recorded in the README
+     - CPU seconds per microsecond printed by every loop bench and recorded in the README; the loop runs at 100 to
+       130 s per microsecond with about 480 devices, so the ramp run and the whole sign-off run are over the plan's
+       time budget (recorded in the design notes)
    * - D5
      - One capture of each kind gives a radix spread of 0.08 to 0.11 %, and 5 to 7 % of calibrations a DNL beyond
        0.5 LSB.
@@ -81,7 +85,7 @@ holds it is named.
      - serious
      - Output stack sized at ss_hot for Vdsat of 0.15 V or less, cascodes biased from replicas, open-loop gain
        checked at 0.335 and 0.745 V at both ss corners.
-     - OTA block bench (gain at the swing ends); convert at ss_hot
+     - stability bench (gain at the swing ends, 60.0 dB at ss_hot); convert at ss_hot
    * - D8
      - Captures of 21 cycles put the forced stage-A decision of every second capture in stage B.
      - serious if built
@@ -105,8 +109,8 @@ holds it is named.
      - serious
      - The model must take each stage's measured transfer per decision, including the fit residual, at every corner
        and sample; the straight-line fit serves the radix rows only. The loop benches print the largest fit
-       residual of each stage.
-     - model not built yet (gull_radix:spec:enob, gull_radix:spec:inl)
+       residual of each stage, and convert shows the curvature (stage A up to 164 uV at ss_cold).
+     - model not built yet (model, gull_radix:spec:enob, gull_radix:spec:inl)
    * - S2
      - Shorting the bottom plates in the gap leaves the old sample on the floating top plates, so the next sample
        carries history that no radix absorbs.
@@ -120,12 +124,13 @@ holds it is named.
      - serious
      - The logic launches every control and samples dec and ph on the falling clock edge; the phases turn over on the
        rising edge; the comparator latches force, force value and mid at its strobe.
-     - sequencer test; loop benches with the logic in d_cosim; port constraints in the flow are not built yet
-       (gull_radix:spec:setup_slack)
+     - sequencer test (it caught sel_ext released in the middle of cycle 0); loop benches with the logic in
+       d_cosim; the flow's port constraints and a loop run over the routed logic's delay range are not built yet
+       (flow, loop_delay_range)
    * - S4
      - The power-down bench counts the supply only, while off switches to the references, vcm and the inputs leak
        from those sources at ff_hot.
      - serious
      - pd_current sums the magnitudes of the currents from the supply, both references, vcm and both inputs, with
        the input at positive full scale.
-     - powerdown bench
+     - powerdown bench (3.33 uA at ff_hot, of which vcm 0.088 uA and the inputs and references below 0.001 uA)

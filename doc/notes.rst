@@ -145,6 +145,22 @@ Wake-up judged on ripple
 
 Ramp over its time limit
    The ramp bench needed more than 45 minutes of one core in the whole run (ramp, tt), against the 25 minutes that
-   the plan allows a ramp run, because the loop runs at 110 to 200 s of CPU per microsecond with about 480 devices
-   instead of the 300 that the plan assumed. Its limit is raised to 75 minutes. Fewer devices in the switch blocks,
-   the comparator and the clock generator are the way back to the plan's budget.
+   the plan allows a ramp run. Two causes were found. The loop runs at 110 to 140 s of CPU per microsecond with
+   about 480 devices instead of the 300 that the plan assumed. And a continuously moving input doubled the cost of
+   every time point: 4 us of the ramp deck took 859 s with the ramp and 427 to 444 s with the input held, with the
+   same 11,380 accepted time points, because the moving input couples into the analog nodes through the off
+   switches and ngspice can no longer bypass any device between clock edges. The ramp now rises once a frame, in
+   the middle of it, and is held while the input is sampled, so the loop takes the same samples as from a
+   continuous ramp. The bench's limit is 75 minutes. Fewer devices in the switch blocks, the comparator and the
+   clock generator are the way back to the plan's budget.
+
+Curvature of stage A beyond the straight line
+   In convert, where stage A samples inputs up to +-0.38 V, its straight-line fit leaves up to 141 uV at tt and
+   164 uV at ss_cold, against 9 to 32 uV in the loop bench, whose captures keep the residues smaller. Stage B stays
+   within 12 to 26 uV. This is the gain compression near full output that the model must carry as a measured
+   transfer per decision; the radix rows keep the straight-line fit.
+
+Operating point of the whole loop
+   Gmin stepping fails on the whole loop at every corner and source stepping finishes it, after 6,600 to 10,400
+   Newton iterations (about a minute and a half). The latches of the clock generator and comparator are defined by
+   power-down at t = 0, so the transient starts from a determined state, but a nodeset would save the time.

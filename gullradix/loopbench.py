@@ -1,8 +1,8 @@
 """Figures of the loop benches (ramp, convert, loop) from the waveforms and the logic's log of one ngspice run.
 
 Every stage input is the differential voltage on the sampling MDAC's Cs bottom plates as its top plates start to
-open (p1e falling through 90 % of its swing for A, p2e for B). The residue of a stage is the next stage's input, so each amplify step of
-the record is one point of that stage's transfer.
+open (p1e falling through 90 % of its swing for A, p2e for B). The residue of a stage is the next stage's input, so
+each amplify step of the record is one point of that stage's transfer.
 """
 
 import argparse
@@ -16,6 +16,8 @@ import numpy
 
 from . import decisions, decode, linearity, solve, stagefit, waves
 
+FRAME_CYCLES = 14
+CAPTURE_CYCLES = 20
 THRESHOLD_WINDOW = 0.031
 SETTLE_BAND = 1e-4
 EDGE_GUARD = 2e-9
@@ -45,14 +47,13 @@ def load(folder):
     return Record(table, log, period, a_samples, b_samples)
 
 
-def frame_inputs(record, report_time, count):
-    """Sampled inputs x_0 .. x_count of the frame whose decisions were reported at report_time.
+def frame_inputs(record, report_time, frame_length, count):
+    """Sampled inputs x_0 .. x_count of the frame of frame_length cycles whose decisions were reported at report_time.
 
     The logic reports half a cycle and 1 ns after the rising clock edge that starts the next frame, and decision n
     falls at the end of cycle n, just after a rising clock edge.
     """
     next_start = report_time - 1e-9 - record.period / 2
-    frame_length = 20 if count >= 19 else 14
     inputs = []
     for n in range(count + 1):
         cycle_end = next_start - (frame_length - 1 - n) * record.period
@@ -69,13 +70,13 @@ def stage_points(record):
     conversions = []
     for frame in record.log.frames:
         signs = decisions.signs(frame.bits)
-        inputs = frame_inputs(record, frame.time, 13)
+        inputs = frame_inputs(record, frame.time, FRAME_CYCLES, 13)
         for n in range(13):
             points["a" if n % 2 == 0 else "b"].append((inputs[n], signs[n], inputs[n + 1]))
         conversions.append((inputs[0], signs))
     for capture in record.log.captures:
         signs = decisions.signs(capture.bits)
-        inputs = frame_inputs(record, capture.time, 19)
+        inputs = frame_inputs(record, capture.time, CAPTURE_CYCLES, 19)
         for n in range(19):
             if n == 0 and capture.kind in (3, 4):
                 continue
@@ -116,12 +117,13 @@ def settling(record):
     return worst, step
 
 
-def cpu_rate(folder, record):
+def cpu_rate(folder, simulated):
+    """CPU seconds per microsecond of transient, from the analysis time that ngspice's rusage wrote to run.log."""
     text = (folder / "run.log").read_text(errors="replace")
     found = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
     if not found:
         raise ValueError("run.log gives no analysis time")
-    return float(found[-1]) / (record.table["time"][-1] * 1e6)
+    return float(found[-1]) / (simulated * 1e6)
 
 
 def cycle0_errors(conversions, offset=0.0):
@@ -159,7 +161,7 @@ def main(argv=None):
         "peak_residue_mv": peak * 1e3,
         "settle_ns": settle * 1e9,
         "edge_step_uv": step * 1e6,
-        "cpu_s_per_us": cpu_rate(folder, record),
+        "cpu_s_per_us": cpu_rate(folder, record.table["time"][-1]),
     }
     if args.bench in ("ramp", "convert"):
         if len(conversions) < (16 if args.bench == "ramp" else 6):

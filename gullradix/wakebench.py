@@ -13,6 +13,7 @@ import sys
 import numpy
 
 from . import waves
+from .loopbench import cpu_rate
 
 CURRENT_GATES = ("vbp", "vbn")
 OTHER_LINES = ("vbpc", "vbnc", "vcmi", "vcmfb")
@@ -25,7 +26,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    table = waves.read_table(pathlib.Path(args.folder) / "waves.txt")
+    folder = pathlib.Path(args.folder)
+    table = waves.read_table(folder / "waves.txt")
     time, swing = table["time"], float(numpy.max(table["p1e"]))
     releases = waves.crossings(time, table["powerdown"], 0.5 * swing, "fall")
     if not releases.size:
@@ -54,6 +56,7 @@ def main(argv=None):
     for name in OTHER_LINES:
         print(f"settle_{name}_us = {max(settled(name, 'p1e', GATE_BAND) - release, 0.0) * 1e6:.4g}")
     print(f"settle_us = {max(max(judged.values()) - release, 0.0) * 1e6:.4g}")
+    print(f"cpu_s_per_us = {cpu_rate(folder, end):.4g}")
     return 0
 
 

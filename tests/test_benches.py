@@ -104,6 +104,7 @@ class WakeBench(unittest.TestCase):
             stream.write("time powerdown vbn vbp vbnc vbpc vcmi vcmfb a_common b_common p1e p2e\n")
             for row in zip(time, powerdown, flat, gate, flat, flat, flat, flat, flat + 0.3, flat + 0.3, p1e, p2e):
                 stream.write(" ".join(f"{number:.9e}" for number in row) + "\n")
+        (folder / "run.log").write_text("Total analysis time (seconds) = 60.0\n")
 
     def test_settling_from_release(self):
         folder = pathlib.Path(tempfile.mkdtemp())
@@ -113,6 +114,7 @@ class WakeBench(unittest.TestCase):
             wakebench.main(["--folder", str(folder)])
         figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
         self.assertAlmostEqual(float(figures["settle_us"]), 1.0, delta=PERIOD * 2e6)
+        self.assertAlmostEqual(float(figures["cpu_s_per_us"]), 60 / 5.995, delta=0.01)
 
     def test_unsettled_record_fails(self):
         folder = pathlib.Path(tempfile.mkdtemp())

@@ -4,7 +4,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 COSIM := build/rtl/logic_cosim.vvp
 RTL := rtl/gull_radix_logic.sv
 
-.PHONY: all test unit rtl-check rtl-test signoff ramp-tt blocks clean
+.PHONY: all test unit rtl-check rtl-test signoff ramp-tt blocks crossings mismatch clean
 
 all: $(COSIM)
 
@@ -38,6 +38,22 @@ blocks: all
 	  for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) block_$$bench --corner $$corner || true; \
 	  done; \
+	done
+
+# each block's shortest bench at the crossings of the ranges, outside ci; results go to doc/crossings.rst
+CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+crossings: all
+	for bench in clockgen comparator switches ota bias; do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim crossings/gull_radix.toml block_$$bench --corner $$corner --out build/crossings/$$bench.$$corner || true; \
+	  done; \
+	done
+	signoff sim crossings/gull_radix.toml late --corner ss_bcs --out build/crossings/late.ss_bcs || true
+
+# eight fixed mismatch seeds at tt on the comparator and the ota, outside ci
+mismatch: all
+	for bench in comparator ota; do \
+	  signoff sim $(CONFIG) block_$$bench --corner tt --samples 8 --out build/mismatch/$$bench || true; \
 	done
 
 clean:

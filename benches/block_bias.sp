@@ -69,7 +69,8 @@ xload_n outn 0 cparasitic c=2.6p
 
 .control
 save @n.xbias.xref.nsg13_lv_pmos[ids] vcm vdd_bias vdd_core vsupply_bias#branch vsupply_core#branch vout_ap#branch vout_an#branch vout_bp#branch vout_bn#branch vbp vbn vbnc vbpc vcmi vcmfb aop aon bop bon pd
-tran 0.1n 2.7u
+tran 1n 2.7u
+rusage time
 let ibias_ua = -i(vsupply_bias)*1e6
 let icore_ua = (i(vout_ap)+i(vout_an)+i(vout_bp)+i(vout_bn)-i(vsupply_core))*1e6
 

@@ -17,8 +17,8 @@ vrepeat0 repeat0 0 {vdd}
 
 .control
 set xtrtol=7
-tran 1n 9.3u
-rusage time
+tran 2n 9.3u
+rusage time traniter tranpoints rejected
 let drawn = -(v(supply)*i(vsupply) + v(refpos)*i(vrefpos) + v(refneg)*i(vrefneg) + v(common)*i(vcommon))
 meas tran drawn_power avg drawn from=2.25u to=9.23u
 let power_mw = drawn_power*1e3

@@ -3,8 +3,9 @@
 
 .param tbit={1/14e6}
 .param tstart=20n
-.param ramp_from=1
-.param ramp_time=1n
+* the loop starts discharged, as after a long power-down, and the supply rises before the logic releases it
+.param ramp_from=0
+.param ramp_time=40n
 .param enable_on=10n
 .param enable_off=1
 

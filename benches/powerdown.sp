@@ -16,7 +16,7 @@ vrepeat0 repeat0 0 {vdd}
 .control
 set xtrtol=7
 tran 2n 7.2u
-rusage time
+rusage time traniter tranpoints rejected
 meas tran supply_current avg i(vsupply) from=5.7u to=7.1286u
 meas tran refpos_current avg i(vrefpos) from=5.7u to=7.1286u
 meas tran refneg_current avg i(vrefneg) from=5.7u to=7.1286u

@@ -31,8 +31,8 @@ vrepeat0 repeat0 0 {vdd}
 
 .control
 set xtrtol=7
-tran 1n 19.3u
-rusage time
+tran 2n 19.3u
+rusage time traniter tranpoints rejected
 set wr_singlescale
 set wr_vecnames
 let input = v(insp)-v(insn)

@@ -2,12 +2,12 @@ gull-radix wake-up: supply ramp in power-down, then release by the logic
 .include loop_harness.sp
 .include sg13g2_stdcell.spice
 
-* every node starts discharged, the supply rises in 1 us with power-down asserted, and en rises at 1.5 us
+* every node starts discharged, the supply rises in 0.3 us with power-down asserted, and en rises at 0.5 us
 .param ramp_from=0
-.param ramp_time=1u
-.param enable_on=1.5u
-vinputp inputp 0 pwl(0 0 1u {vdd/2})
-vinputn inputn 0 pwl(0 0 1u {vdd/2})
+.param ramp_time=0.3u
+.param enable_on=0.5u
+vinputp inputp 0 pwl(0 0 0.3u {vdd/2})
+vinputn inputn 0 pwl(0 0 0.3u {vdd/2})
 vcalibrate calsource 0 0
 vrepeat2 repeat2 0 0
 vrepeat1 repeat1 0 0
@@ -16,8 +16,8 @@ vrepeat0 repeat0 0 {vdd}
 
 .control
 set xtrtol=7
-tran 1n 5.5u
-rusage time
+tran 2n 3.6u
+rusage time traniter tranpoints rejected
 set wr_singlescale
 set wr_vecnames
 let powerdown = v(pd)

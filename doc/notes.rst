@@ -162,5 +162,19 @@ Curvature of stage A beyond the straight line
 
 Operating point of the whole loop
    Gmin stepping fails on the whole loop at every corner and source stepping finishes it, after 6,600 to 10,400
-   Newton iterations (about a minute and a half). The latches of the clock generator and comparator are defined by
-   power-down at t = 0, so the transient starts from a determined state, but a nodeset would save the time.
+   Newton iterations (about a minute and a half). The loop benches now start discharged: every source of the
+   harness starts at 0 V and reaches its level in 40 ns, while the logic still holds power-down, so the operating
+   point is the trivial one at zero supply. The loop bench at tt took 827 s of CPU with five runs sharing the machine
+   (1021 s in the first cut's whole run, eight runs sharing it), with the
+   reference radix errors unchanged to 0.0001 % (0.0026 % and 0.0023 %).
+
+Print step of the loop benches
+   The loop decks ran ``tran 1n``, which caps the time step at 1 ns. With ``tran 2n`` the loop bench at tt took
+   785 s instead of 827 s (19,411 accepted points instead of 22,624), and the fitted radices moved by less than
+   0.00001 %.
+
+Truncation tolerance
+   Doubling reltol to 2e-4, or trtol to 14, cut the loop bench at tt by a third (547 s and 562 s), but moved the
+   fitted radix of stage B by 0.0054 % and doubled the fit residuals (8.7 to 19 uV). That is over the 0.005 % that
+   the plan allows between a tolerance and its half, so reltol stays at 1e-4 and trtol at 7. Of the 785 s, 720 s
+   are device evaluation (matrix load), and factoring takes 64 s, so a faster solver would gain little.

@@ -2,7 +2,8 @@
 
 Every line is sampled once per bit cycle, where a top-plate switch opens, so that the ripple of the switching does not
 count. The bias current is judged on the gates of the current sources, vbp and vbn: 0.5 mV there is about 1 % of the
-current at their gm/Id. The output common mode is judged at the end of each amplify phase.
+current at their gm/Id. The output common mode is judged at the end of each amplify phase, and the two common-mode
+references, vcmi and vcmfb, where stage A's top plates open, all within 2 mV.
 """
 
 import argparse
@@ -16,7 +17,8 @@ from . import waves
 from .loopbench import cpu_rate
 
 CURRENT_GATES = ("vbp", "vbn")
-OTHER_LINES = ("vbpc", "vbnc", "vcmi", "vcmfb")
+REFERENCES = ("vcmi", "vcmfb")
+OTHER_LINES = ("vbpc", "vbnc")
 GATE_BAND = 0.5e-3
 COMMON_BAND = 2e-3
 MARGIN = 0.5e-6
@@ -49,6 +51,7 @@ def main(argv=None):
     judged = {name: settled(name, "p1e", GATE_BAND) for name in CURRENT_GATES}
     judged["a_common"] = settled("a_common", "p2e", COMMON_BAND)
     judged["b_common"] = settled("b_common", "p1e", COMMON_BAND)
+    judged.update({name: settled(name, "p1e", COMMON_BAND) for name in REFERENCES})
     for name, when in judged.items():
         if when > end - MARGIN:
             raise waves.WaveError(f"{name} had not settled {MARGIN * 1e6:g} us before the end of the record")

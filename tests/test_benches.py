@@ -92,7 +92,7 @@ class LoopBench(unittest.TestCase):
 
 
 class WakeBench(unittest.TestCase):
-    def write(self, folder, gate_step_at):
+    def write(self, folder, gate_step_at, reference_step_at=0.0):
         time = numpy.arange(0, 6e-6, 5e-9)
         cycle = numpy.floor(time / PERIOD).astype(int)
         p1e = 1.2 * ((cycle % 2 == 0) & (time % PERIOD < PERIOD - 1e-9))
@@ -100,9 +100,10 @@ class WakeBench(unittest.TestCase):
         powerdown = 1.2 * (time < 1.5e-6)
         gate = 0.7 + 0.01 * (time < gate_step_at)
         flat = numpy.full_like(time, 0.3)
+        reference = 0.3 + 0.005 * (time < reference_step_at)
         with open(folder / "waves.txt", "w") as stream:
             stream.write("time powerdown vbn vbp vbnc vbpc vcmi vcmfb a_common b_common p1e p2e\n")
-            for row in zip(time, powerdown, flat, gate, flat, flat, flat, flat, flat + 0.3, flat + 0.3, p1e, p2e):
+            for row in zip(time, powerdown, flat, gate, flat, flat, reference, flat, flat + 0.3, flat + 0.3, p1e, p2e):
                 stream.write(" ".join(f"{number:.9e}" for number in row) + "\n")
         (folder / "run.log").write_text("Total analysis time (seconds) = 60.0\n")
 
@@ -115,6 +116,16 @@ class WakeBench(unittest.TestCase):
         figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
         self.assertAlmostEqual(float(figures["settle_us"]), 1.0, delta=PERIOD * 2e6)
         self.assertAlmostEqual(float(figures["cpu_s_per_us"]), 60 / 5.995, delta=0.01)
+
+    def test_late_common_mode_reference_sets_the_figure(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        self.write(folder, 2.5e-6, reference_step_at=3.0e-6)
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            wakebench.main(["--folder", str(folder)])
+        figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
+        self.assertAlmostEqual(float(figures["settle_vcmi_us"]), 1.5, delta=PERIOD * 2e6)
+        self.assertAlmostEqual(float(figures["settle_us"]), 1.5, delta=PERIOD * 2e6)
 
     def test_unsettled_record_fails(self):
         folder = pathlib.Path(tempfile.mkdtemp())

@@ -26,10 +26,11 @@ rtl-test: $(RTL) tests/rtl/sequencer_tb.sv
 
 test: all unit rtl-check rtl-test
 
-signoff: all
+signoff: all extracted
+	signoff run signoff/mdac_core.toml
 	signoff run $(CONFIG)
 
-ramp-tt: all
+ramp-tt: all extracted
 	signoff sim $(CONFIG) ramp --corner tt
 
 # each block's shortest bench at the corners and their crossings, outside ci
@@ -55,6 +56,28 @@ mismatch: all
 	for bench in comparator ota; do \
 	  signoff sim $(CONFIG) block_$$bench --corner tt --samples 8 --out build/mismatch/$$bench || true; \
 	done
+
+# the drawn mdac core and its picture; PDK_ROOT must point at the kit
+.PHONY: layout layout-png
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/layout/mdac_core.gds
+
+build/layout/mdac_core.gds: layout/mdac_core.py
+	$(KLAYOUT_PYTHON) layout/mdac_core.py $@
+
+layout-png: doc/mdac_core_layout.png
+
+doc/mdac_core_layout.png: build/layout/mdac_core.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# the drawn core as the loop benches simulate it: magic's extraction with parallel fingers merged
+.PHONY: extracted
+extracted: build/extracted/mdac_core.merged.spice
+
+build/extracted/mdac_core.merged.spice: build/layout/mdac_core.gds gullradix/merge.py
+	signoff extract signoff/mdac_core.toml mdac_core
+	$(PYTHON) -m gullradix.merge build/extracted/mdac_core.spice -o $@
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ gull-radix slow ramp converted by the whole loop
 .include loop_harness.sp
 .include sg13g2_stdcell.spice
 
-* frames start at 2.2345 us and repeat every 1 us; 17 frames run, so that 16 are reported
+* frames start at 2.2345 us and repeat every 1 us, and each is reported 37 ns into the next, the 16th at 18.27 us
 * The ramp rises by 52 mV (66.6 LSB) once a frame, in the middle of it, and is held while the input is sampled.
 * The loop samples it once a frame, so it sees the ramp's own samples, and a held input lets ngspice bypass the
 * devices that a moving one would couple into, which halves the run time.
@@ -31,7 +31,7 @@ vrepeat0 repeat0 0 {vdd}
 
 .control
 set xtrtol=7
-tran 2n 19.3u
+tran 2n 18.3u
 rusage time traniter tranpoints rejected
 set wr_singlescale
 set wr_vecnames

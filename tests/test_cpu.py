@@ -1,0 +1,47 @@
+import contextlib
+import io
+import pathlib
+import tempfile
+import unittest
+
+from gullradix import cpu
+
+
+def run_log(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+class Cpu(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+
+    def test_last_analysis_time_of_each_run(self):
+        run_log(self.folder / "spec" / "convert" / "tt", "Total analysis time (seconds) = 12.5\n"
+                "Total analysis time (seconds) = 812.25\n")
+        run_log(self.folder / "spec" / "convert" / "ff_hot", "Total analysis time (seconds) = 600\n")
+        run_log(self.folder / "faults" / "bias" / "spec" / "block_bias" / "tt", "Total analysis time (seconds) = 30\n")
+        runs = cpu.table(self.folder)
+        self.assertEqual(runs[("convert", "tt")], 812.25)
+        self.assertEqual(runs[("convert", "ff_hot")], 600.0)
+        self.assertEqual(runs[("faults/bias/block_bias", "tt")], 30.0)
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            cpu.main([str(self.folder)])
+        self.assertIn("total: 1442 s, 0.40 core-hours", printed.getvalue())
+
+    def test_run_without_analysis_time_fails(self):
+        run_log(self.folder / "spec" / "ramp" / "tt", "ngspice stopped: timestep too small\n")
+        with self.assertRaises(cpu.CpuError):
+            cpu.table(self.folder)
+
+    def test_garbled_time_and_empty_folder_fail(self):
+        run_log(self.folder / "spec" / "ramp" / "tt", "Total analysis time (seconds) = 1.2.3\n")
+        with self.assertRaises(cpu.CpuError):
+            cpu.table(self.folder)
+        with self.assertRaises(cpu.CpuError):
+            cpu.table(pathlib.Path(tempfile.mkdtemp()))
+
+
+if __name__ == "__main__":
+    unittest.main()

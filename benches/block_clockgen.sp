@@ -24,7 +24,7 @@ xl10 strb vss cparasitic c=15f
 xl11 ph vss cparasitic c=10f
 
 .option method=gear reltol=1e-4 rshunt=1e12
-.tran 20p 1800n
+.tran 1n 1800n
 .save v(p1) v(p2) v(p1e) v(p2e) v(stra) v(strb) v(ph) i(vsup)
 
 * phase 1 to phase 2 at the edge near 571.4 ns, phase 2 to phase 1 near 642.8 ns

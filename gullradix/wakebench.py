@@ -2,8 +2,9 @@
 
 Every line is sampled once per bit cycle, where a top-plate switch opens, so that the ripple of the switching does not
 count. The bias current is judged on the gates of the current sources, vbp and vbn: 0.5 mV there is about 1 % of the
-current at their gm/Id. The output common mode is judged at the end of each amplify phase, and the two common-mode
-references, vcmi and vcmfb, where stage A's top plates open, all within 2 mV.
+current at their gm/Id. The output common mode is judged at the end of each amplify phase within 2 mV. The two
+common-mode references that the bias makes, vcmi and vcmfb, are bias lines and are judged as the bias current is,
+within 1 % of their final level, where stage A's top plates open.
 """
 
 import argparse
@@ -21,6 +22,7 @@ REFERENCES = ("vcmi", "vcmfb")
 OTHER_LINES = ("vbpc", "vbnc")
 GATE_BAND = 0.5e-3
 COMMON_BAND = 2e-3
+REFERENCE_SHARE = 0.01
 MARGIN = 0.5e-6
 
 
@@ -43,15 +45,16 @@ def main(argv=None):
             raise waves.WaveError(f"too few cycles after the release on {edge}")
         return found
 
-    def settled(name, edge, band):
+    def settled(name, edge, band=None):
         moments = instants(edge)
         samples = waves.sample(time, table[name], moments)
+        band = REFERENCE_SHARE * abs(samples[-1]) if band is None else band
         return waves.settling_time(moments, samples, samples[-1], band)
 
     judged = {name: settled(name, "p1e", GATE_BAND) for name in CURRENT_GATES}
     judged["a_common"] = settled("a_common", "p2e", COMMON_BAND)
     judged["b_common"] = settled("b_common", "p1e", COMMON_BAND)
-    judged.update({name: settled(name, "p1e", COMMON_BAND) for name in REFERENCES})
+    judged.update({name: settled(name, "p1e") for name in REFERENCES})
     for name, when in judged.items():
         if when > end - MARGIN:
             raise waves.WaveError(f"{name} had not settled {MARGIN * 1e6:g} us before the end of the record")

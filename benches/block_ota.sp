@@ -98,6 +98,13 @@ save all
 op
 let ota_ua = (@n.xamp_l.xtail.nsg13_lv_pmos[ids] + @n.xamp_l.xpp.nsg13_lv_pmos[ids] + @n.xamp_l.xpn.nsg13_lv_pmos[ids] + @n.xamp_l.xbtp.nsg13_lv_pmos[ids] + @n.xamp_l.xbtn.nsg13_lv_pmos[ids])*1e6
 set ota_ua = "$&ota_ua"
+* offset of the loop copy, which the servos null at its inputs
+* It reaches the output through the noise gain of 13/7. The ota's own input capacitance, left
+* out here, adds a few percent.
+let offset_in_mv = (v(ltp)-v(ltn))*1e3
+let offset_out_mv = offset_in_mv*13/7
+set offset_in_mv = "$&offset_in_mv"
+set offset_out_mv = "$&offset_out_mv"
 print ota_ua v(vbp) v(vbpc) v(vbnc) v(vcmi) v(vcmfb) v(lcmc) v(xamp_l.foldp) v(xamp_l.pcp)
 let mid = v(vcm)
 let hi = mid+0.205
@@ -184,10 +191,14 @@ set noise_uv = "$&noise_uv"
 
 * step response
 * The 1e12 h servo inductors upset the first transient step, and 1e3 h still holds the loop copy
-* static over 220 ns.
+* static over 220 ns. reltol 1e-5 resolves the 10 uv settling, which at 1e-4 sits below the
+* tolerance of a 0.39 v step. At 1e-5 the step stopped on a too small timestep at the bias's
+* power-down node, which rshunt 1e12 cures. A slow doublet from a booster loop shows as a late
+* 10 uv time and an error at 40 and 60 ns that does not fall by the closed-loop time constant.
 alter lservo_p 1e3
 alter lservo_n 1e3
 alter lservo_c 1e3
+option reltol=1e-5 rshunt=1e12
 tran 20p 221.4n
 let vod = v(sop)-v(son)
 let vocm = (v(sop)+v(son))/2
@@ -195,8 +206,13 @@ meas tran vod_final find vod at=220.4n
 meas tran vod_window find vod at=131.4n
 let err = abs(vod-vod_final)
 meas tran t_settle when err=1e-4 fall=last
+meas tran t_settle_fine when err=1e-5 fall=last
+meas tran vod_40 find vod at=111.4n
 let settle_ns = (t_settle-71.4e-9)*1e9
+let settle_10uv_ns = (t_settle_fine-71.4e-9)*1e9
+let err40_uv = abs(vod_40-vod_final)*1e6
 let err60_uv = abs(vod_window-vod_final)*1e6
+let vod_final_mv = vod_final*1e3
 meas tran ocm_final find vocm at=220.4n
 let ocm_mv = ocm_final*1e3-$mid*1e3
 
@@ -209,8 +225,14 @@ echo "gain_hi_db = $gain_hi_db"
 echo "gain_lo_db = $gain_lo_db"
 echo "noise_estimate_uv = $noise_uv"
 echo "settle_ns = $&settle_ns"
+echo "settle_10uv_ns = $&settle_10uv_ns"
+echo "err40_uv = $&err40_uv"
 echo "err60_uv = $&err60_uv"
+echo "vod_final_mv = $&vod_final_mv"
 echo "ocm_mv = $&ocm_mv"
+echo "offset_in_mv = $offset_in_mv"
+echo "offset_out_mv = $offset_out_mv"
 echo "ota_ua = $ota_ua"
+rusage time traniter tranpoints rejected
 .endc
 .end

@@ -23,8 +23,12 @@ xbias pd vbp vbpc vbn vbnc vcmi vcmfb vdd 0 bias
 * The loop is broken at the ota inputs (differential) and at the cmfb node (common mode) by
 * Tian's voltage and current injection. Each loop is measured in two ac runs. The dc point is
 * held by servos through 1e12 h inductors, which leave every loop open above a few hz.
+* Each booster holds its fold node at its reference, so from the reference port (vbnc, driven
+* through vinj_b) to the fold node it is a unity follower with the main loops closed, and its
+* loop gain is h/(1-h). Both boosters share vbnc, so this excites their loops in common mode.
+* The differential case, with the fold nodes moving apart, is not measured apart.
 vgate_on gate_on 0 {boost}
-xamp_l ltp ltn lop lon lcmf lcmc 0 vcmfb vbp vbpc vbnc pd vdd 0 ota
+xamp_l ltp ltn lop lon lcmf lcmc 0 vcmfb vbp vbpc lvbnc pd vdd 0 ota
 xcaps_l ltpa ltna lsp lsn lfp lfn mdac_array
 xflip_lp lfp gate_on lop 0 sg13_lv_nmos w=16u l=0.13u
 xflip_ln lfn gate_on lon 0 sg13_lv_nmos w=16u l=0.13u
@@ -36,6 +40,7 @@ vinj_n ltn ltna 0 ac 0
 iinj_p 0 ltp 0 ac 0
 iinj_n 0 ltn 0 ac 0
 vinj_c lcmc lcmf 0 ac 0
+vinj_b lvbnc vbnc 0 ac 0
 iinj_c 0 lcmc 0 ac 0
 vtarget_p target_p 0 {vdd/2}
 vtarget_n target_n 0 {vdd/2}
@@ -146,13 +151,139 @@ alter vtarget_n dc=$mid
 alter vinj_p acmag=0
 alter vinj_n acmag=0
 
-* noise of the amplify configuration, an estimate from .noise because the transient carries no
-* device noise, input referred through the stage gain of 13/7
-noise v(lop,lon) vrefp_source dec 20 1k 2g
-print onoise_total
-let noise_uv = onoise_total/(13/7)*1e6
-set noise_uv = "$&noise_uv"
+* booster loops
+alter vinj_b acmag=1
+ac dec 20 1k 10g
+let hbp = v(xamp_l.foldp)/v(lvbnc)
+let hbn = v(xamp_l.foldn)/v(lvbnc)
+let tbp = hbp/(1-hbp)
+let tbn = hbn/(1-hbn)
+let tbp_db = db(tbp)
+let tbn_db = db(tbn)
+let tbp_deg = 180/pi*cph(tbp)
+let tbn_deg = 180/pi*cph(tbn)
+meas ac boost_p_ugf_hz when tbp_db=0 fall=last
+meas ac boost_n_ugf_hz when tbn_db=0 fall=last
+meas ac boost_p_phase find tbp_deg when tbp_db=0 fall=last
+meas ac boost_n_phase find tbn_deg when tbn_db=0 fall=last
+meas ac boost_p_gain_db find tbp_db at=1e4
+let boost_p_pm = 180+boost_p_phase
+let boost_n_pm = 180+boost_n_phase
+let booster_pm_deg = min(boost_p_pm, boost_n_pm)
+let booster_ugf_mhz = boost_p_ugf_hz/1e6
+set booster_pm_deg = "$&booster_pm_deg"
+set booster_ugf_mhz = "$&booster_ugf_mhz"
+set booster_gain_db = "$&boost_p_gain_db"
+alter vinj_b acmag=0
 
+* noise of the amplify configuration
+* An estimate from .noise, because the transient carries no device noise: v(lop,lon) integrated
+* from 1 khz to 2 ghz, referred to the input through the stage gain of 13/7. The integrated
+* value of each noise generator is summed in power by device group, since the per-device totals
+* that ngspice gives for osdi devices are not their power sums. Flicker is each device's flicker
+* generator, thermal every other one (channel, induced gate, gate and junction shot noise,
+* series resistances). The rest is the bias, the references and the power-down ties. The
+* switches include the next stage's sampling and top-plate switches, whose kT/C is budgeted
+* as sampling noise, so the total is also printed without them.
+noise v(lop,lon) vrefp_source dec 20 1k 2g 1
+let gain_in = 13/7
+let groups_sq = 0
+
+* input pair
+let thermal_sq = 0
+let flicker_sq = 0
+foreach device xamp_l.xinp.nsg13_lv_pmos xamp_l.xinn.nsg13_lv_pmos
+  foreach generator idid ididedge igig igs igd ibs ibd rgate rbulk rdrain rjund rjuns rsource rwell
+    let thermal_sq = thermal_sq + onoise_total_n.{$device}_{$generator}^2
+  end
+  let flicker_sq = flicker_sq + onoise_total_n.{$device}_flicker^2
+end
+let groups_sq = groups_sq + thermal_sq + flicker_sq
+let input_pair_thermal_uv = sqrt(thermal_sq)/gain_in*1e6
+let input_pair_flicker_uv = sqrt(flicker_sq)/gain_in*1e6
+
+* fold-node sinks and their footer
+let thermal_sq = 0
+let flicker_sq = 0
+foreach device xamp_l.xnp.nsg13_lv_nmos xamp_l.xnn.nsg13_lv_nmos xamp_l.xfooter.nsg13_lv_nmos
+  foreach generator idid ididedge igig igs igd ibs ibd rgate rbulk rdrain rjund rjuns rsource rwell
+    let thermal_sq = thermal_sq + onoise_total_n.{$device}_{$generator}^2
+  end
+  let flicker_sq = flicker_sq + onoise_total_n.{$device}_flicker^2
+end
+let groups_sq = groups_sq + thermal_sq + flicker_sq
+let sinks_thermal_uv = sqrt(thermal_sq)/gain_in*1e6
+let sinks_flicker_uv = sqrt(flicker_sq)/gain_in*1e6
+
+* pmos sources and tail
+let thermal_sq = 0
+let flicker_sq = 0
+foreach device xamp_l.xtail.nsg13_lv_pmos xamp_l.xpp.nsg13_lv_pmos xamp_l.xpn.nsg13_lv_pmos
+  foreach generator idid ididedge igig igs igd ibs ibd rgate rbulk rdrain rjund rjuns rsource rwell
+    let thermal_sq = thermal_sq + onoise_total_n.{$device}_{$generator}^2
+  end
+  let flicker_sq = flicker_sq + onoise_total_n.{$device}_flicker^2
+end
+let groups_sq = groups_sq + thermal_sq + flicker_sq
+let sources_thermal_uv = sqrt(thermal_sq)/gain_in*1e6
+let sources_flicker_uv = sqrt(flicker_sq)/gain_in*1e6
+
+* cascodes
+let thermal_sq = 0
+let flicker_sq = 0
+foreach device xamp_l.xncp.nsg13_lv_nmos xamp_l.xncn.nsg13_lv_nmos xamp_l.xpcp.nsg13_lv_pmos xamp_l.xpcn.nsg13_lv_pmos
+  foreach generator idid ididedge igig igs igd ibs ibd rgate rbulk rdrain rjund rjuns rsource rwell
+    let thermal_sq = thermal_sq + onoise_total_n.{$device}_{$generator}^2
+  end
+  let flicker_sq = flicker_sq + onoise_total_n.{$device}_flicker^2
+end
+let groups_sq = groups_sq + thermal_sq + flicker_sq
+let cascodes_thermal_uv = sqrt(thermal_sq)/gain_in*1e6
+let cascodes_flicker_uv = sqrt(flicker_sq)/gain_in*1e6
+
+* boosters
+let thermal_sq = 0
+let flicker_sq = 0
+foreach device xamp_l.xbtp.nsg13_lv_pmos xamp_l.xbap.nsg13_lv_pmos xamp_l.xbbp.nsg13_lv_pmos xamp_l.xbdp.nsg13_lv_nmos xamp_l.xbmp.nsg13_lv_nmos xamp_l.xbtn.nsg13_lv_pmos xamp_l.xban.nsg13_lv_pmos xamp_l.xbbn.nsg13_lv_pmos xamp_l.xbdn.nsg13_lv_nmos xamp_l.xbmn.nsg13_lv_nmos
+  foreach generator idid ididedge igig igs igd ibs ibd rgate rbulk rdrain rjund rjuns rsource rwell
+    let thermal_sq = thermal_sq + onoise_total_n.{$device}_{$generator}^2
+  end
+  let flicker_sq = flicker_sq + onoise_total_n.{$device}_flicker^2
+end
+let groups_sq = groups_sq + thermal_sq + flicker_sq
+let boosters_thermal_uv = sqrt(thermal_sq)/gain_in*1e6
+let boosters_flicker_uv = sqrt(flicker_sq)/gain_in*1e6
+
+* cmfb preset and tie
+let thermal_sq = 0
+let flicker_sq = 0
+foreach device xamp_l.xpreset.nsg13_lv_nmos xamp_l.xoff_cmc.nsg13_lv_nmos
+  foreach generator idid ididedge igig igs igd ibs ibd rgate rbulk rdrain rjund rjuns rsource rwell
+    let thermal_sq = thermal_sq + onoise_total_n.{$device}_{$generator}^2
+  end
+  let flicker_sq = flicker_sq + onoise_total_n.{$device}_flicker^2
+end
+let groups_sq = groups_sq + thermal_sq + flicker_sq
+let cmfb_thermal_uv = sqrt(thermal_sq)/gain_in*1e6
+let cmfb_flicker_uv = sqrt(flicker_sq)/gain_in*1e6
+
+* flip, dac and next-stage switches
+let thermal_sq = 0
+let flicker_sq = 0
+foreach device xflip_lp.nsg13_lv_nmos xflip_ln.nsg13_lv_nmos xdac_lp.nsg13_lv_nmos xdac_ln.nsg13_lv_nmos xnext_l.xsample_p.nsg13_lv_nmos xnext_l.xsample_n.nsg13_lv_nmos xnext_l.xtop_p.nsg13_lv_nmos xnext_l.xtop_n.nsg13_lv_nmos
+  foreach generator idid ididedge igig igs igd ibs ibd rgate rbulk rdrain rjund rjuns rsource rwell
+    let thermal_sq = thermal_sq + onoise_total_n.{$device}_{$generator}^2
+  end
+  let flicker_sq = flicker_sq + onoise_total_n.{$device}_flicker^2
+end
+let groups_sq = groups_sq + thermal_sq + flicker_sq
+let switches_thermal_uv = sqrt(thermal_sq)/gain_in*1e6
+let switches_flicker_uv = sqrt(flicker_sq)/gain_in*1e6
+let ota_only_uv = sqrt(onoise_total^2-thermal_sq-flicker_sq)/gain_in*1e6
+
+let rest_uv = sqrt(abs(onoise_total^2-groups_sq))/gain_in*1e6
+let noise_uv = onoise_total/gain_in*1e6
+set noise_uv = "$&noise_uv"
 
 echo "pm_deg = $pm_deg"
 echo "ugf_mhz = $ugf_mhz"
@@ -161,7 +292,27 @@ echo "cm_ugf_mhz = $cm_ugf_mhz"
 echo "gain_mid_db = $gain_mid_db"
 echo "gain_hi_db = $gain_hi_db"
 echo "gain_lo_db = $gain_lo_db"
-echo "noise_estimate_uv = $noise_uv"
+echo "booster_pm_deg = $booster_pm_deg"
+echo "booster_ugf_mhz = $booster_ugf_mhz"
+echo "booster_gain_db = $booster_gain_db"
+echo "noise_estimate_1k_2g_uv = $noise_uv"
+echo "noise_estimate_1k_2g_without_switches_uv = $&ota_only_uv"
+echo "noise_estimate_1k_2g_input_pair_thermal_uv = $&input_pair_thermal_uv"
+echo "noise_estimate_1k_2g_input_pair_flicker_uv = $&input_pair_flicker_uv"
+echo "noise_estimate_1k_2g_sinks_thermal_uv = $&sinks_thermal_uv"
+echo "noise_estimate_1k_2g_sinks_flicker_uv = $&sinks_flicker_uv"
+echo "noise_estimate_1k_2g_sources_thermal_uv = $&sources_thermal_uv"
+echo "noise_estimate_1k_2g_sources_flicker_uv = $&sources_flicker_uv"
+echo "noise_estimate_1k_2g_cascodes_thermal_uv = $&cascodes_thermal_uv"
+echo "noise_estimate_1k_2g_cascodes_flicker_uv = $&cascodes_flicker_uv"
+echo "noise_estimate_1k_2g_boosters_thermal_uv = $&boosters_thermal_uv"
+echo "noise_estimate_1k_2g_boosters_flicker_uv = $&boosters_flicker_uv"
+echo "noise_estimate_1k_2g_cmfb_thermal_uv = $&cmfb_thermal_uv"
+echo "noise_estimate_1k_2g_cmfb_flicker_uv = $&cmfb_flicker_uv"
+echo "noise_estimate_1k_2g_switches_thermal_uv = $&switches_thermal_uv"
+echo "noise_estimate_1k_2g_switches_flicker_uv = $&switches_flicker_uv"
+echo "noise_estimate_1k_2g_rest_uv = $&rest_uv"
 echo "ota_ua = $ota_ua"
+rusage time
 .endc
 .end

@@ -36,13 +36,13 @@ xcas_gate vbpc vbpc cas_top vdd sg13_lv_pmos w=10u l=0.5u ng=2  ; about the dens
 xcas_sink vbpc vbn vss vss sg13_lv_nmos w=10u l=2u ng=2  ; about 3 ua
 
 * cmfb reference
-* A 1/42 replica of one ota half with its fold node held at vbnc. vcmfb is the cmc voltage at
+* A 4/42 replica of one ota half with its fold node held at vbnc. vcmfb is the cmc voltage at
 * which the ota output common mode sits at vcm.
-xcm_src cm_top vbp vdd vdd sg13_lv_pmos w=6u l=0.5u  ; half the tail plus one pmos source, over 42
-xcm_cas vcmfb vbpc cm_top vdd sg13_lv_pmos w=10u l=0.5u ng=2  ; gives xcm_src the vds of the ota sources
-xcm_fold vcmfb vcas cm_low vss sg13_lv_nmos w=2.5u l=0.5u  ; holds cm_low at vbnc
-xcm_sink cm_low vcmfb cm_foot vss sg13_lv_nmos w=1.5u l=0.3u  ; one finger of the ota fold-node sink
-xcm_foot cm_foot pdb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; the ota footer scaled to one finger
+xcm_src cm_top vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6  ; half the tail plus one pmos source, times 4/42
+xcm_cas vcmfb vbpc cm_top vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; gives xcm_src the vds of the ota sources
+xcm_fold vcmfb vcas cm_low vss sg13_lv_nmos w=10u l=0.5u ng=4  ; holds cm_low at vbnc
+xcm_sink cm_low vcmfb cm_foot vss sg13_lv_nmos w=10u l=0.5u ng=4  ; four fingers of the ota fold-node sink, for matching
+xcm_foot cm_foot pdb vss vss sg13_lv_nmos w=2u l=0.15u  ; stands for the ota footer, a few mv at 12 ua
 
 * top-plate common mode
 * vcmi = i*r through a follower whose vgs cancels that of a replica. It is ptat, which keeps the

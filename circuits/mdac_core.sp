@@ -9,13 +9,13 @@ xinp foldp tp tail vdd sg13_lv_pmos w=240u l=0.15u ng=48  ; wide and short: near
 xinn foldn tn tail vdd sg13_lv_pmos w=240u l=0.15u ng=48  ; as xinp
 
 * folded cascode, p side
-xnp foldp cmc sink vss sg13_lv_nmos w=63u l=0.3u ng=42  ; 1.5 um fingers, one finger is the vcmfb replica
+xnp foldp cmc sink vss sg13_lv_nmos w=105u l=0.5u ng=42  ; 2.5 um fingers as in the vcmfb replica, l 0.5 for offset, flicker and fold-node gds
 xncp outp gnp foldp vss sg13_lv_nmos w=70u l=0.7u ng=14  ; l 0.7 trades cascode gain against booster load
 xpcp outp vbpc pcp vdd sg13_lv_pmos w=260u l=0.5u ng=52  ; 0.25 ua/um keeps vdsat low at 0.745 v
 xpp pcp vbp vdd vdd sg13_lv_pmos w=130u l=0.5u ng=26  ; more than half the tail, the cascode never cuts off
 
 * folded cascode, n side
-xnn foldn cmc sink vss sg13_lv_nmos w=63u l=0.3u ng=42  ; as xnp
+xnn foldn cmc sink vss sg13_lv_nmos w=105u l=0.5u ng=42  ; as xnp
 xncn outn gnn foldn vss sg13_lv_nmos w=70u l=0.7u ng=14  ; as xncp
 xpcn outn vbpc pcn vdd sg13_lv_pmos w=260u l=0.5u ng=52  ; as xpcp
 xpn pcn vbp vdd vdd sg13_lv_pmos w=130u l=0.5u ng=26  ; as xpp
@@ -36,7 +36,7 @@ xbmn gnn bdn vss vss sg13_lv_nmos w=1u l=2u  ; as xbmp
 * common-mode feedback
 * The cmfb node is set to vcmfb in every own sampling phase, while the switch block holds both
 * outputs at vcm, so the loop keeps no charge from one conversion to the next.
-xcfp outp cmfb cap_cmim w=10u l=10u  ; 150 ff against about 0.35 pf of gate at cmc
+xcfp outp cmfb cap_cmim w=10u l=10u  ; 150 ff against about 0.45 pf of sink gate at cmc (cgg at tt)
 xcfn outn cmfb cap_cmim w=10u l=10u  ; as xcfp
 xpreset cmfb p1 vcmfb vss sg13_lv_nmos w=0.5u l=0.3u  ; l 0.3 conducts at 0.44 v at ss_cold, small for low injection
 

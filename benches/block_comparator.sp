@@ -55,7 +55,11 @@ rmid mid_src mid 200
 vpd pd_src 0 pwl(0 {vdd} 10n {vdd} 10.15n 0 560n 0 560.15n {vdd})
 rpd pd_src pd 200
 
-xdut ap an bp bn stra strb force_en force_val mid dp dn dec pd vdd vss comparator
+* dac bars: a's from dp through an inverter, b's precharged, so that dec reads as dp
+xbara dacpa_bar dp vss vss sg13_lv_nmos w=1u l=0.13u
+xbarap dacpa_bar dp vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xbarb dacpb_bar vss vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xdut ap an bp bn stra strb force_en force_val mid dp dn dacpa_bar dacpb_bar dec pd vdd vss comparator
 xcdp dp vss cparasitic c=25f
 xcdn dn vss cparasitic c=25f
 xcdec dec vss cparasitic c=10f
@@ -196,5 +200,6 @@ meas tran dec_pd max v(dec) from=600n to=742.8n
 let errors = errors + (dp_pd gt half) + (dn_pd gt half) + (dec_pd gt half)
 print errors
 print idd_ua power_uw idd_pd_ua
+rusage time traniter tranpoints rejected
 
 .endc

@@ -4,7 +4,7 @@ mdac_switches block bench
 .option method=gear reltol=1e-4
 
 * bit period, non-overlap gap (3 ns at 1.08 v down to 1 ns at 1.32 v), early-phase lead, edge
-.param per=71.4n gap={3n-(vdd-1.08)*2n/0.24} lead=0.5n edge=150p test=100u start={8*per} sleep={start+6*per+5n}
+.param per=71.4n gap={3n-(vdd-1.08)*2n/0.24} lead=0.5n edge=150p test=100u start={8*per} sleep={start+8*per+5n}
 .param vcm={vdd/2} swing=0.205
 
 * supply and references
@@ -30,20 +30,20 @@ xvcmi vcmi vss cparasitic c=30f
 * phases of mdac a, p1e, p1, gap, p2 in each pair of bit cycles
 * The phases are held low in power-down, as the clock generator does, so the first phase 1
 * pulse starts at wake-up and the last one ends at power-down entry.
-vp1 p1_pulse 0 pulse(0 {vdd} {gap} {edge} {edge} {per-gap-edge} {2*per} 7)
+vp1 p1_pulse 0 pulse(0 {vdd} {gap} {edge} {edge} {per-gap-edge} {2*per} 9)
 vp1_cut p1_ideal p1_pulse pwl(0 0 {gap} 0 {gap+edge} {-vdd} {per/2} {-vdd} {per/2+edge} 0
-+ {start+6*per+gap} 0 {start+6*per+gap+edge} {vdd} {sleep} {vdd} {sleep+edge} 0)
-vp1b p1b_pulse 0 pulse({vdd} 0 {gap} {edge} {edge} {per-gap-edge} {2*per} 7)
++ {start+8*per+gap} 0 {start+8*per+gap+edge} {vdd} {sleep} {vdd} {sleep+edge} 0)
+vp1b p1b_pulse 0 pulse({vdd} 0 {gap} {edge} {edge} {per-gap-edge} {2*per} 9)
 vp1b_cut p1b_ideal p1b_pulse pwl(0 0 {gap} 0 {gap+edge} {vdd} {per/2} {vdd} {per/2+edge} 0
-+ {start+6*per+gap} 0 {start+6*per+gap+edge} {-vdd} {sleep} {-vdd} {sleep+edge} 0)
-vp1e p1e_pulse 0 pulse(0 {vdd} 0.15n {edge} {edge} {per-lead-0.15n-edge} {2*per} 7)
++ {start+8*per+gap} 0 {start+8*per+gap+edge} {-vdd} {sleep} {-vdd} {sleep+edge} 0)
+vp1e p1e_pulse 0 pulse(0 {vdd} 0.15n {edge} {edge} {per-lead-0.15n-edge} {2*per} 9)
 vp1e_cut p1e_ideal p1e_pulse pwl(0 0 0.15n 0 {0.15n+edge} {-vdd} {per/2} {-vdd} {per/2+edge} 0
-+ {start+6*per+0.15n} 0 {start+6*per+0.15n+edge} {vdd} {sleep} {vdd} {sleep+edge} 0)
-vp1eb p1eb_pulse 0 pulse({vdd} 0 0.15n {edge} {edge} {per-lead-0.15n-edge} {2*per} 7)
++ {start+8*per+0.15n} 0 {start+8*per+0.15n+edge} {vdd} {sleep} {vdd} {sleep+edge} 0)
+vp1eb p1eb_pulse 0 pulse({vdd} 0 0.15n {edge} {edge} {per-lead-0.15n-edge} {2*per} 9)
 vp1eb_cut p1eb_ideal p1eb_pulse pwl(0 0 0.15n 0 {0.15n+edge} {vdd} {per/2} {vdd} {per/2+edge} 0
-+ {start+6*per+0.15n} 0 {start+6*per+0.15n+edge} {-vdd} {sleep} {-vdd} {sleep+edge} 0)
-vp2 p2_ideal 0 pulse(0 {vdd} {per+gap} {edge} {edge} {per-gap-edge} {2*per} 7)
-vp2b p2b_ideal 0 pulse({vdd} 0 {per+gap} {edge} {edge} {per-gap-edge} {2*per} 7)
++ {start+8*per+0.15n} 0 {start+8*per+0.15n+edge} {-vdd} {sleep} {-vdd} {sleep+edge} 0)
+vp2 p2_ideal 0 pulse(0 {vdd} {per+gap} {edge} {edge} {per-gap-edge} {2*per} 9)
+vp2b p2b_ideal 0 pulse({vdd} 0 {per+gap} {edge} {edge} {per-gap-edge} {2*per} 9)
 rp1 p1_ideal p1 200
 rp1b p1b_ideal p1b 200
 rp1e p1e_ideal p1e 200
@@ -52,11 +52,12 @@ rp2 p2_ideal p2 200
 rp2b p2b_ideal p2b 200
 
 * controls: four pairs of wake-up while the bias settles, then ext sampled in the first test pair,
-* loop in the second, zero in the third, then power-down
-* dp set after the strobe for the first test pair, dn for the second, mid for the third
+* loop in the second and third, zero in the fourth, then power-down
+* dp set after the strobe for the first and third test pairs, dn for the second, mid for the fourth
 vsel sel_ideal 0 pwl(0 {vdd} {start+1.5*per} {vdd} {start+1.5*per+edge} 0)
-vzero zero_ideal 0 pwl(0 0 {start+3.5*per} 0 {start+3.5*per+edge} {vdd} {start+5.5*per} {vdd} {start+5.5*per+edge} 0)
-vdp dp_ideal 0 pwl(0 0 {start+per-lead+1n} 0 {start+per-lead+1n+edge} {vdd} {start+3*per-lead+1n} {vdd} {start+3*per-lead+1n+edge} 0)
+vzero zero_ideal 0 pwl(0 0 {start+5.5*per} 0 {start+5.5*per+edge} {vdd} {start+7.5*per} {vdd} {start+7.5*per+edge} 0)
+vdp dp_ideal 0 pwl(0 0 {start+per-lead+1n} 0 {start+per-lead+1n+edge} {vdd} {start+3*per-lead+1n} {vdd} {start+3*per-lead+1n+edge} 0
++ {start+5*per-lead+1n} 0 {start+5*per-lead+1n+edge} {vdd} {start+7*per-lead+1n} {vdd} {start+7*per-lead+1n+edge} 0)
 vdn dn_ideal 0 pwl(0 0 {start+3*per-lead+1n} 0 {start+3*per-lead+1n+edge} {vdd} {start+5*per-lead+1n} {vdd} {start+5*per-lead+1n+edge} 0)
 vpd pd_ideal 0 pwl(0 {vdd} {per/2} {vdd} {per/2+edge} 0 {sleep} 0 {sleep+edge} {vdd})
 rsel sel_ideal sel_ext 200
@@ -65,23 +66,25 @@ rdp dp_ideal dp 200
 rdn dn_ideal dn 200
 rpd pd_ideal pd 200
 
-* external input at the top of the range, loop input at the bottom in the second test pair
+* external input at the top of the range, loop input at the bottom in the second and third test pairs
 vextp extp_ideal 0 {vcm+swing}
 vextn extn_ideal 0 {vcm-swing}
 rextp extp_ideal extp 100
 rextn extn_ideal extn 100
-vloopp loopp_ideal 0 pwl(0 {vcm+0.1} {start+2*per} {vcm+0.1} {start+2*per+edge} {vcm-swing} {start+4*per} {vcm-swing} {start+4*per+edge} {vcm})
-vloopn loopn_ideal 0 pwl(0 {vcm-0.1} {start+2*per} {vcm-0.1} {start+2*per+edge} {vcm+swing} {start+4*per} {vcm+swing} {start+4*per+edge} {vcm})
+vloopp loopp_ideal 0 pwl(0 {vcm+0.1} {start+2*per} {vcm+0.1} {start+2*per+edge} {vcm-swing} {start+6*per} {vcm-swing} {start+6*per+edge} {vcm})
+vloopn loopn_ideal 0 pwl(0 {vcm-0.1} {start+2*per} {vcm-0.1} {start+2*per+edge} {vcm+swing} {start+6*per} {vcm+swing} {start+6*per+edge} {vcm})
 rloopp loopp_ideal loopp 100
 rloopn loopn_ideal loopn 100
 
 * ota outputs: the residue while amplifying and through the gap, a weak push while reset, high with the tie in power-down
 voutp outp_ideal 0 pwl(0 {vcm+0.05} {start+per+gap} {vcm+0.05} {start+per+gap+edge} {vcm+swing} {start+2*per+gap} {vcm+swing}
 + {start+2*per+gap+edge} {vcm+0.05} {start+3*per+gap} {vcm+0.05} {start+3*per+gap+edge} {vcm-swing} {start+4*per+gap} {vcm-swing}
-+ {start+4*per+gap+edge} {vcm+0.05} {start+5*per+gap} {vcm+0.05} {start+5*per+gap+edge} {vcm} {start+6*per+5n} {vcm} {start+6*per+5n+edge} {vdd})
++ {start+4*per+gap+edge} {vcm+0.05} {start+5*per+gap} {vcm+0.05} {start+5*per+gap+edge} {vcm+swing} {start+6*per+gap} {vcm+swing}
++ {start+6*per+gap+edge} {vcm+0.05} {start+7*per+gap} {vcm+0.05} {start+7*per+gap+edge} {vcm} {start+8*per+5n} {vcm} {start+8*per+5n+edge} {vdd})
 voutn outn_ideal 0 pwl(0 {vcm-0.05} {start+per+gap} {vcm-0.05} {start+per+gap+edge} {vcm-swing} {start+2*per+gap} {vcm-swing}
 + {start+2*per+gap+edge} {vcm-0.05} {start+3*per+gap} {vcm-0.05} {start+3*per+gap+edge} {vcm+swing} {start+4*per+gap} {vcm+swing}
-+ {start+4*per+gap+edge} {vcm-0.05} {start+5*per+gap} {vcm-0.05} {start+5*per+gap+edge} {vcm} {start+6*per+5n} {vcm} {start+6*per+5n+edge} {vdd})
++ {start+4*per+gap+edge} {vcm-0.05} {start+5*per+gap} {vcm-0.05} {start+5*per+gap+edge} {vcm-swing} {start+6*per+gap} {vcm-swing}
++ {start+6*per+gap+edge} {vcm-0.05} {start+7*per+gap} {vcm-0.05} {start+7*per+gap+edge} {vcm} {start+8*per+5n} {vcm} {start+8*per+5n+edge} {vdd})
 routp outp_ideal outp 100
 routn outn_ideal outn 100
 
@@ -90,12 +93,12 @@ isbp sbp 0 pwl(0 0 {start+25n} 0 {start+25n+edge} {test} {start+45n} {test} {sta
 + {start+per+25n} 0 {start+per+25n+edge} {test} {start+per+45n} {test} {start+per+45n+edge} 0
 + {start+2*per+25n} 0 {start+2*per+25n+edge} {test} {start+2*per+45n} {test} {start+2*per+45n+edge} 0
 + {start+3*per+25n} 0 {start+3*per+25n+edge} {test} {start+3*per+45n} {test} {start+3*per+45n+edge} 0
-+ {start+5*per+25n} 0 {start+5*per+25n+edge} {test/10} {start+5*per+45n} {test/10} {start+5*per+45n+edge} 0)
++ {start+7*per+25n} 0 {start+7*per+25n+edge} {test/10} {start+7*per+45n} {test/10} {start+7*per+45n+edge} 0)
 isbn sbn 0 pwl(0 0 {start+25n} 0 {start+25n+edge} {test} {start+45n} {test} {start+45n+edge} 0
 + {start+per+25n} 0 {start+per+25n+edge} {test} {start+per+45n} {test} {start+per+45n+edge} 0
 + {start+2*per+25n} 0 {start+2*per+25n+edge} {test} {start+2*per+45n} {test} {start+2*per+45n+edge} 0
 + {start+3*per+25n} 0 {start+3*per+25n+edge} {test} {start+3*per+45n} {test} {start+3*per+45n+edge} 0
-+ {start+5*per+25n} 0 {start+5*per+25n+edge} {-test/10} {start+5*per+45n} {-test/10} {start+5*per+45n+edge} 0)
++ {start+7*per+25n} 0 {start+7*per+25n+edge} {-test/10} {start+7*per+45n} {-test/10} {start+7*per+45n+edge} 0)
 ifbp fbp 0 pwl(0 0 {start+per+25n} 0 {start+per+25n+edge} {test} {start+per+45n} {test} {start+per+45n+edge} 0
 + {start+3*per+25n} 0 {start+3*per+25n+edge} {test} {start+3*per+45n} {test} {start+3*per+45n+edge} 0)
 ifbn fbn 0 pwl(0 0 {start+per+25n} 0 {start+per+25n+edge} {test} {start+per+45n} {test} {start+per+45n+edge} 0
@@ -110,11 +113,12 @@ xinp tp vss cparasitic c=60f
 xinn tn vss cparasitic c=60f
 xcmpp sbp vss cparasitic c=20f
 xcmpn sbn vss cparasitic c=20f
+xdecload dacp_bar vss cparasitic c=10f
 xoutp outp vss cparasitic c=100f
 xoutn outn vss cparasitic c=100f
 
 xsw extp extn loopp loopn sbp sbn fbp fbn tp tn outp outn vrefp vrefn vcm vcmi
-+ p1 p1b p1e p1eb p2 p2b sel_ext zero dp dn pd vdd vss mdac_switches
++ p1 p1b p1e p1eb p2 p2b sel_ext zero dp dn dacp_bar pd vdd vss mdac_switches
 
 .save v(sbp) v(sbn) v(fbp) v(fbn) v(tp) v(tn) v(outp) v(outn) v(extp) v(extn) v(loopp) v(loopn)
 + v(vrefp) v(vrefn) v(vcm) v(p1) v(p2) v(vdd)
@@ -122,9 +126,11 @@ xsw extp extn loopp loopn sbp sbn fbp fbn tp tn outp outn vrefp vrefn vcm vcmi
 + v(xsw.dacp_gate) v(xsw.dacn_gate) v(xsw.mid_enable)
 + v(xsw.ext_boost) v(xsw.loop_boost) v(xsw.reset_boost) v(xsw.flip_boost) v(xsw.short_boost)
 + v(xsw.dacp_boost) v(xsw.dacn_boost)
++ v(xsw.xboot_ext.drop) v(xsw.xboot_loop.drop) v(xsw.xboot_reset.drop) v(xsw.xboot_flip.drop)
++ v(xsw.xboot_short.drop) v(xsw.xboot_dacp.drop) v(xsw.xboot_dacn.drop)
 + i(vsupply) i(vcm_source) i(vrefp_source) i(vrefn_source) i(vcmi_meter) v(vcmi)
 + i(vextp) i(vextn) i(vloopp) i(vloopn)
-.tran 1n {start+34*per}
+.tran 1n {start+36*per}
 
 .control
 run
@@ -252,9 +258,19 @@ echo "gap_left_minus_fc = $&fc_left_minus"
 echo "gap_left_plus_pct = $&pct_left_plus"
 echo "gap_left_minus_pct = $&pct_left_minus"
 
+* old sample left at the end of sampling: the same loop input sampled after the plus residue
+* and after the minus residue, as the held charge referred to the input
+let at_sample_again = start+5*per-lead-0.2e-9
+meas tran held_after_plus find held_diff at=$&before_loop > /dev/null
+meas tran held_after_minus find held_diff at=$&at_sample_again > /dev/null
+let old_sample_uv = (held_after_minus-held_after_plus)/2*1e6
+let old_sample_pct = 100*(held_after_minus-held_after_plus)/0.82
+echo "old_sample_uv = $&old_sample_uv"
+echo "old_sample_pct = $&old_sample_pct"
+
 * input short, and the mid-scale short under a tenth of the test current
-let at_zero = start+5*per-lead
-let at_mid = start+5*per+44e-9
+let at_zero = start+7*per-lead
+let at_mid = start+7*per+44e-9
 meas tran zero_sb find sample_diff at=$&at_zero > /dev/null
 meas tran zero_fb find feedback_diff at=$&at_zero > /dev/null
 meas tran mid_sb find sample_diff at=$&at_mid > /dev/null
@@ -274,7 +290,7 @@ let dac_on = (dac_up-p2_rise)*1e9
 echo "dac_on_ns = $&dac_on"
 
 * mid short gate within 10 percent of vdd after the p2 edge, and its bump in a dp cycle
-let mid_cycle = start+5*per
+let mid_cycle = start+7*per
 let mid_level = 0.9*supply
 let dp_cycle_end = p2_rise+5e-9
 meas tran p2_mid when v(p2)=$&half rise=1 from=$&mid_cycle > /dev/null
@@ -310,7 +326,7 @@ echo "vgs_reset_v = $&vgs_reset"
 
 * largest gate to source or drain voltage on the boosted switches, over the whole run
 * (wake-up and power-down entry included) and while converting
-let run_end = start+6*per
+let run_end = start+8*per
 let worst_switch = 0
 let worst_switch_run = 0
 foreach node extp sbp fbp extn sbn fbn
@@ -372,9 +388,34 @@ foreach booster flip dacp dacn
 end
 echo "worst_booster_device_v = $&worst_booster"
 
+* release stack and well of each booster, over the whole run: drain to source of both release
+* devices and of the pass device, and forward bias of the pass drain (the gate) and of the hold
+* source (vcm) into the well
+let worst_release = 0
+let worst_forward = 0
+let worst_pass = 0
+foreach booster ext loop reset flip short dacp dacn
+  let upper = vecmax(v(xsw.{$booster}_gate)-v(xsw.xboot_{$booster}.drop))
+  let lower = vecmax(v(xsw.xboot_{$booster}.drop))
+  let forward = vecmax(v(xsw.{$booster}_gate)-v(xsw.{$booster}_boost))
+  let hold_forward = vecmax(v(vcm)-v(xsw.{$booster}_boost))
+  let pass_vds = vecmax(v(xsw.{$booster}_boost)-v(xsw.{$booster}_gate))
+  echo "release_upper_{$booster}_v = $&upper"
+  echo "release_lower_{$booster}_v = $&lower"
+  echo "pass_forward_{$booster}_v = $&forward"
+  echo "hold_forward_{$booster}_v = $&hold_forward"
+  echo "pass_vds_{$booster}_v = $&pass_vds"
+  let worst_release = max(worst_release, max(upper, lower))
+  let worst_pass = max(worst_pass, pass_vds)
+  let worst_forward = max(worst_forward, max(forward, hold_forward))
+end
+echo "worst_release_vds_v = $&worst_release"
+echo "worst_well_forward_v = $&worst_forward"
+echo "worst_pass_vds_v = $&worst_pass"
+
 * power while converting, then power-down currents with the phases held low
-let pd_start = start+14*per
-let pd_end = start+34*per
+let pd_start = start+16*per
+let pd_end = start+36*per
 meas tran i_run avg i(vsupply) from=$&start to=$&run_end > /dev/null
 meas tran icm_run avg i(vcm_source) from=$&start to=$&run_end > /dev/null
 meas tran pd_vdd avg i(vsupply) from=$&pd_start to=$&pd_end > /dev/null
@@ -390,6 +431,8 @@ let pd_last = pd_end-1e-9
 meas tran pd_plate find v(sbp) at=$&pd_last > /dev/null
 meas tran pd_top_plate find v(tp) at=$&pd_last > /dev/null
 meas tran pd_gate max v(xsw.loop_gate) from=$&pd_start to=$&pd_end > /dev/null
+meas tran pd_short_gate max v(xsw.short_gate) from=$&pd_start to=$&pd_end > /dev/null
+meas tran run_short_gate max v(xsw.short_gate) from=$&at_flip to=$&gap_minus > /dev/null
 let power_vdd = -i_run*supply*1e6
 let power_vcm = -icm_run*half*1e6
 let na_vdd = -pd_vdd*1e9
@@ -413,6 +456,8 @@ echo "pd_total_na = $&na_total"
 echo "pd_plate_v = $&pd_plate"
 echo "pd_top_plate_v = $&pd_top_plate"
 echo "pd_gate_max_v = $&pd_gate"
+echo "pd_short_gate_max_v = $&pd_short_gate"
+echo "short_gate_idle_max_v = $&run_short_gate"
 let points = length(time)
 echo "time_points = $&points"
 rusage time traniter tranpoints rejected

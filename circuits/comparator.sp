@@ -1,4 +1,4 @@
-.subckt comparator ap an bp bn stra strb force_en force_val mid dp dn dec pd vdd vss
+.subckt comparator ap an bp bn stra strb force_en force_val mid dp dn dacpa_bar dacpb_bar dec pd vdd vss
 
 * strobe combination
 xprea prech stra vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
@@ -101,9 +101,14 @@ xdnn3 dn midheld vss vss sg13_lv_nmos w=0.8u l=0.13u $ fast fall into both switc
 xdnp1 dnm1 midheld vdd vdd sg13_lv_pmos w=2u l=0.13u $ three in series driving both switch blocks
 xdnp2 dnm2 firep dnm1 vdd sg13_lv_pmos w=2u l=0.13u $ three in series driving both switch blocks
 xdnp3 dn dp dnm2 vdd sg13_lv_pmos w=2u l=0.13u $ three in series driving both switch blocks
-xden1 dec dn vss vss sg13_lv_nmos w=0.3u l=0.13u $ one standard-cell input
-xden2 dec midheld vss vss sg13_lv_nmos w=0.3u l=0.13u $ one standard-cell input
-xdep1 decm midheld vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ two in series
-xdep2 dec dn decm vdd sg13_lv_pmos w=0.6u l=0.13u $ two in series
+
+* reported decision
+* dec is read from the dac of the mdac that amplifies, not from dp, because a decision that
+* resolves after the phase edge leaves the earlier one in that dac. The other mdac's bar is
+* precharged high, and both are high in power-down and at mid-scale, which read as 0.
+xden1 dec dacpa_bar decm vss sg13_lv_nmos w=0.6u l=0.13u $ two in series, one standard-cell input
+xden2 decm dacpb_bar vss vss sg13_lv_nmos w=0.6u l=0.13u $ two in series, one standard-cell input
+xdep1 dec dacpa_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ small load on the dynamic bar node
+xdep2 dec dacpb_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ small load on the dynamic bar node
 
 .ends comparator

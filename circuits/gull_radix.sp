@@ -13,16 +13,16 @@ xclock clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb stra strb ph vdd vss clockgen
 
 * mdac a samples in phase 1
 xswa extp extn b_op b_on a_sp a_sn a_fp a_fn a_tp a_tn a_op a_on vrefp vrefn vcm vcmi
-+ p1 p1b p1e p1eb p2 p2b sel_ext zero dp dn pd vdd vss mdac_switches
++ p1 p1b p1e p1eb p2 p2b sel_ext zero dp dn a_dacp_bar pd vdd vss mdac_switches
 xcorea a_tp a_tn a_sp a_sn a_fp a_fn a_op a_on p1 p1b p2 p2b vcm vcmfb vbp vbpc vbn vbnc pd vdd vss mdac_core
 
 * mdac b samples in phase 2 and never sees the input
 xswb vcm vcm a_op a_on b_sp b_sn b_fp b_fn b_tp b_tn b_op b_on vrefp vrefn vcm vcmi
-+ p2 p2b p2e p2eb p1 p1b vss vss dp dn pd vdd vss mdac_switches
++ p2 p2b p2e p2eb p1 p1b vss vss dp dn b_dacp_bar pd vdd vss mdac_switches
 xcoreb b_tp b_tn b_sp b_sn b_fp b_fn b_op b_on p2 p2b p1 p1b vcm vcmfb vbp vbpc vbn vbnc pd vdd vss mdac_core
 
 * each pair sits on the cs bottom plates of the mdac that samples
-xcomp a_sp a_sn b_sp b_sn stra strb force_en force_val mid dp dn dec pd vdd vss comparator
+xcomp a_sp a_sn b_sp b_sn stra strb force_en force_val mid dp dn a_dacp_bar b_dacp_bar dec pd vdd vss comparator
 
 * estimated wire loads
 * residue lines run between the two mdacs, about 150 um each
@@ -48,6 +48,9 @@ xw17 stra vss cparasitic c=10f
 xw18 strb vss cparasitic c=10f
 xw19 dp vss cparasitic c=20f
 xw20 dn vss cparasitic c=20f
+* dac state of each mdac back to the comparator's dec gate
+xw27 a_dacp_bar vss cparasitic c=10f
+xw28 b_dacp_bar vss cparasitic c=10f
 * bias lines to both cores
 xw21 vbp vss cparasitic c=20f
 xw22 vbpc vss cparasitic c=20f

@@ -49,6 +49,31 @@ Output stack leaking in power-down
    ff_hot, 5.1 uA for the whole loop. A short footer under the sinks opens in power-down, with its replica in the
    vcmfb branch, so the common mode is not moved.
 
+Amplify noise dominated by the boosters
+   The .noise breakdown of the amplify step (stability, tt) gave 78 uV of the 111 uV from the gain-boosting
+   amplifiers, whose input noise moves the fold node. It reaches the output through the fold node's conductance,
+   which is high because the sink sits at the edge of triode (0.121 V of Vds against 0.126 V of Vdsat), and at high
+   frequency it acts like the kT/C noise of the booster output. Four times the booster current took the group from
+   88 to 48 uV but the booster margin to 35 degrees, and stronger booster devices slowed settling at ss_cold from
+   43.1 to 52.2 ns, so both were dropped. The fold-node sinks went from 63/0.3 um to 105/0.5 um, which lowered the
+   noise a little and the offset more. The 60 uV budget needs about 2.3 times the capacitance and the gm, about
+   1.3 mW for the OTAs alone, over the 1 mW row, so the amplify noise stays at 93 to 136 uV and is listed.
+
+Noise totals of the kit's transistors
+   ngspice's per-device noise totals are not the power sums of each device's noise sources for these models (264
+   against 119 uV), so the stability bench sums the individual sources by device group itself. The rppd resistors
+   do make noise (28.75 uV against 28.74 uV from 4kTR, 1 kHz to 1 MHz).
+
+Common mode moved by the small cmfb replica
+   A replica error at the cmfb node is multiplied by (cmfb capacitors + sink gate capacitance) / cmfb capacitors at
+   the output. With one finger as the replica, 8 mismatch seeds gave 17.2 mV of sigma and one seed at 46.6 mV. The
+   replica is now four fingers of the new sink (4/42 of one OTA half, about 9 uA more bias current), which gives
+   6.4 mV of sigma.
+
+Timestep too small in the OTA step and at ss_cold
+   block_ota's step at reltol 1e-5 stopped on the bias power-down node until the deck set rshunt=1e12. Convert at
+   ss_cold stopped at 25 ns with the cmfb replica's footer at 2/0.13 um; at 2/0.15 um it runs.
+
 Bias start-up overshoot
    The first start-up device drove the reference current to 11 times its final value and pushed settling past
    1 us. It is now 0.3/0.13 um. The vcmi follower leaked 0.43 uA in power-down at ff_hot until its drain was hung
@@ -75,6 +100,34 @@ Top-plate short opening at the sampling instant
    Driven from the early phase, the tp-to-tn short opened together with the top-plate switches and left
    +-300 uV of differential error that followed the sample. It is now driven from the short enable, which ends
    before the early phase falls (+-70 to 124 uV left, mostly a gain error).
+
+Both dac bars evaluated on a late decision
+   The two precharged bar nodes shared one foot, so a decision that changed after the amplify phase had started
+   discharged the second bar too, and both dac sets closed. Each bar's path now runs through a lock gated by the
+   other bar, with keepers, and dec is taken from the bar of the amplifying mdac, not from the comparator.
+
+Lock alone lost a race at the phase edge
+   A new decision 0.05 to 0.3 ns after the p2 edge stalled the old bar halfway, both enables boosted and the wrong dac
+   gate reached 1.82 V (late, 1 double enable at ff_hot and 3 at ss transistors with bcs passives). A feedback NMOS
+   gated by the bar's own enable now finishes a discharge once it has started.
+
+Fixed input steps never made a late decision
+   The time from strobe to phase edge is 1.48 ns at ff_hot, and a 30 uV step resolves in 1.3 ns, so steps around
+   zero never resolved late. The late-decision bench first finds the trip point with a 14-step search steered by
+   dec, then steps 1, 0.3, 0.1 and 0.03 mV around it with the old decision opposite.
+
+Booster release stress
+   The single release NMOS saw about 1.85 V of Vds at ff_hot, and the boost node fell while the gate was still high,
+   forward-biasing the pass PMOS's drain. The release is now two NMOS in series, the upper with its gate at vdd,
+   clocked by the phase so that the gate falls before the boost node. A release returned to the enable kept the
+   gate a threshold behind the boost (0.4 to 0.7 V of forward bias at any fall rate), and a clocked release without
+   a precharge device lost 57 mV of gate level, so a phase-gated NMOS from the enable to the gate now precharges it.
+   The largest Vds is now 1.43 V (ff_hot, on an off device) against the model cards' 1.6 V, and the largest forward
+   bias 0.42 V on a pass drain and 0.50 V on a hold source.
+
+Short's boost bled by a slow flip enable
+   A 0.5 um pull-down on the flip enable kept the flip boost high into the gap, where it gates the short's refill
+   device, and the old sample left rose to 0.36 %. The pull-down is 1 um.
 
 Comparator
 ----------
@@ -113,6 +166,31 @@ Quantisation hidden by evenly spaced levels
    The first convert levels were 96 LSB apart, so every level had the same quantisation error and the line fit
    removed it (0.004 LSB). The levels are now spaced by fractions of an LSB.
 
+Layout
+------
+
+Dummy top plates open
+   LVS found 29 extra cap_cmim with isolated top plates. The kit's cmim PCell insets the top plate by 0.54 um at a
+   width of 9.9 um against 0.08 um at 11.5 um, so the tie tab stopped 40 nm short. The tab now starts at the
+   capacitor's centre.
+
+Metal spacing and area of gate straps
+   The gate strap sat 0.23 um from the drain strap where wide lines need 0.24 um (M2.e), and a single 0.13 um finger's
+   gate bar had 0.086 um2 of Metal1 against 0.09 um2 (M1.d). The strap moved by 20 nm and the bars reach 0.15 um past
+   the outer gates. Tap vias computed from the row width fell off the 5 nm grid, so every shape is snapped to it.
+
+Array symmetry
+   Exact centroids for all four groups (Cs and Cf of each side) and a point symmetry between p and n cannot coexist
+   on a 3 by 9 plan with a centre dummy: the 7-unit groups need an odd number of middle-row pairs and the 6-unit
+   groups an even one. The plan keeps the exact centroids, and the wiring keeps p and n equal (sbp and sbn carry 155.6
+   and 156.2 fF).
+
+Extracted fingers
+   Magic extracts every gate finger as a device, 498 in one core against 31 in the schematic, and each PSP instance
+   costs the same time per Newton iteration whatever its width, which would have tripled the loop's CPU time. The
+   loop benches simulate the extraction with parallel fingers merged into multi-finger devices (gullradix.merge),
+   with every capacitance that Magic extracted.
+
 Simulation
 ----------
 
@@ -143,6 +221,12 @@ Wake-up judged on ripple
    once per bit cycle where a top-plate switch opens. The bias current is judged on vbp and vbn, the gates of the
    current sources, and vcmi is printed only, since its level moves with the load when conversions start.
 
+Wake-up set by vcmi at the start of conversions
+   Judged within 2 mV like the output common mode, vcmi set the wake-up figure at ss_hot to 2.25 us, over the
+   2 us row. It had settled within 1 mV by 1.25 us after the release, and moved by about 2 mV when the logic started
+   converting and the top plates began to draw on it. vcmi and vcmfb are bias lines, so they are judged as the bias
+   current is, within 1 % of their final level, which gives 0.96 us there.
+
 Ramp over its time limit
    The ramp bench needed more than 45 minutes of one core in the whole run (ramp, tt), against the 25 minutes that
    the plan allows a ramp run. Two causes were found. The loop runs at 110 to 140 s of CPU per microsecond with
@@ -167,6 +251,11 @@ Operating point of the whole loop
    point is the trivial one at zero supply. The loop bench at tt took 827 s of CPU with five runs sharing the machine
    (1021 s in the first cut's whole run, eight runs sharing it), with the
    reference radix errors unchanged to 0.0001 % (0.0026 % and 0.0023 %).
+
+Print step of the block benches
+   The clock generator's bench still ran ``.tran 20p`` and took 208 s at tt. At ``.tran 1n`` it takes 37 s and
+   every edge it measures moves by 3 ps at most. The bias bench went from about 4 minutes to 35 s at ss_cold, from
+   ``tran 0.1n`` to ``tran 1n``, with the same settling times.
 
 Print step of the loop benches
    The loop decks ran ``tran 1n``, which caps the time step at 1 ns. With ``tran 2n`` the loop bench at tt took

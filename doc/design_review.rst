@@ -117,7 +117,8 @@ holds it is named.
      - serious
      - The early phase rises at the start of the gap, so the top plates are at vcmi while the bottom plates are
        shorted; the gap is set by an RC delay and lies between 1 ns at ff_hot and 3 ns at ss_cold.
-     - clock generator bench (reset_ns at every corner); switch block bench (two different preceding samples)
+     - clock generator bench (reset_ns at every corner); switch block bench, the same -0.41 V input sampled after
+       residues of +0.41 and -0.41 V, leaves 0.8 to 1.8 uV of the old sample at the input over the four corners
    * - S3
      - No edge is agreed between the logic's controls and the analog phases, so sel_ext can change before the top
        plates open, and ph and dec can be read on either side of their change.
@@ -134,3 +135,60 @@ holds it is named.
      - pd_current sums the magnitudes of the currents from the supply, both references, vcm and both inputs, with
        the input at positive full scale.
      - powerdown bench (3.33 uA at ff_hot, of which vcm 0.088 uA and the inputs and references below 0.001 uA)
+
+Review of the first cut
+-----------------------
+
+The first cut was read against the specification, the plan and its netlists, with the figures of its whole run.
+Nothing was simulated for the review itself. Each case was then repaired and covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A decision that resolves after the amplify phase has started discharges the second precharged dac bar too,
+       so both dac sets close, the dac gives about zero and dec reports +-1 (up to about 450 LSB on the first
+       decision).
+     - fatal
+     - Each bar's path runs through a lock gated by the other bar, with a feedback device that finishes a started
+       discharge, so a late decision leaves the old value in the dac. dec is taken from the amplifying mdac's dac
+       bar, not from the comparator.
+     - late-decision bench (rows late_double_enables, late_dec_mismatches and late_exercised at ff_hot), and among
+       the crossings at ss transistors with bcs passives
+   * - F2
+     - Amplify noise of 119 to 145 uV against the 60 uV budget, so 153 to 159 uV per step at 125 C against 90.
+     - serious
+     - The stability bench prints the .noise breakdown by device group, thermal and flicker apart, from 1 kHz to
+       2 GHz (an estimate). Longer fold-node sinks lowered the amplify noise to 93 to 136 uV. The boosters dominate,
+       and the budget needs about 2.3 times the capacitance and gm, over the 1 mW row, so the figure is listed.
+     - stability bench (noise and its breakdown at every corner); model ENOB, DNL and the radix spread, not built
+       yet (model, ota_noise)
+   * - F3
+     - The booster's release NMOS sees about 1.85 V of Vds at ff_hot, and the boost falls while the gate is high,
+       forward-biasing the pass PMOS's drain by about 1.2 V every phase.
+     - serious
+     - Two NMOS in series release the gate, the upper with its gate at vdd, clocked so that the gate falls before the
+       boost, and a phase-gated device precharges the gate.
+     - switch block bench, largest release Vds 1.43 V and largest forward bias 0.50 V at ff_hot, against 1.6 V in the
+       kit's model cards
+   * - F4
+     - CI took 63 minutes on 8 cores and 3.6 core-hours of ngspice, the ramp alone 62 minutes.
+     - serious
+     - Loop benches start discharged, with no operating point, at a 2 ns print step, and end once their last frame
+       is reported; block benches print at 1 ns; the drawn core is simulated with its fingers merged. Tighter
+       tolerances stay, because doubling reltol or trtol moved a fitted radix by 0.0054 %.
+     - the README's CPU table, from the whole run
+   * - F5
+     - The gain-boosting amplifiers are feedback loops whose stability has not been shown.
+     - serious
+     - The stability bench breaks the booster loops in their reference line with the main and common-mode loops
+       closed and prints the smallest margin; the amplify step is checked for a slow tail at 10 uV.
+     - stability bench (booster_phase_margin, 54.0 to 56.8 degrees over the corners); OTA block bench (settling to
+       10 uV within 43 to 57 ns)
+

@@ -54,7 +54,7 @@ crossings: all
 # eight fixed mismatch seeds at tt on the comparator and the ota, outside ci
 mismatch: all
 	for bench in comparator ota; do \
-	  signoff sim $(CONFIG) block_$$bench --corner tt --samples 8 --out build/mismatch/$$bench || true; \
+	  signoff sim $(CONFIG) block_$$bench --corner tt --samples 8 -j 4 --out build/mismatch/$$bench || true; \
 	done
 
 # the drawn mdac core and its picture; PDK_ROOT must point at the kit

@@ -58,6 +58,10 @@ xshort_on1 short_a live awake vdd sg13_lv_pmos w=8u l=0.13u  ; precharged while 
 xshort_on2 short_enable p1eb short_a vdd sg13_lv_pmos w=8u l=0.13u  ; clocked device last, fast rise at the start of the gap
 xshort_off1 short_enable p1eb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small
 xshort_off2 short_enable live vss vss sg13_lv_nmos w=0.5u l=0.13u  ; opens the tp-tn short before the input switches close, the boost after the released gate
+* With the input shorted (zero) live stays low, so the short's booster is never released by it.
+* This second release, as in the booster, opens the short when p1e falls.
+xshort_cascode short_gate vdd short_drop vss sg13_lv_nmos w=3u l=0.13u  ; as the booster's cascode
+xshort_release short_drop p1eb vss vss sg13_lv_nmos w=2u l=0.13u  ; as the booster's release
 
 * amplify phase and dac decode
 * The two bar nodes are precharged while p2 is low and one of them discharges once p2 rises.

@@ -125,6 +125,15 @@ Booster release stress
    The largest Vds is now 1.43 V (ff_hot, on an off device) against the model cards' 1.6 V, and the largest forward
    bias 0.42 V on a pass drain and 0.50 V on a hold source.
 
+Input short left closed into the amplify phase
+   With the release of each booster clocked, the bottom-plate short's booster was released by live, which stays low
+   while the input is shorted (zero) during the calibration captures. Its gate then stayed boosted after p1e fell,
+   and the short fought stage A's dac through the amplify phase of cycle 0: the bottom plates crept from -0.396 to
+   -0.409 V instead of -0.410 V, and the stage A fit left 4.4 mV (loop, tt, on the extracted core). The convert and
+   late-decision benches never short the input, so they did not see it. A second release stack clocked by p1eb now
+   opens the short when p1e falls. It fights the short's turn-on briefly at the start of the gap, and the charge
+   left after the gap reset at ff_hot rose from 0.17 to 0.26 %, which leaves 0.5 uV of the old sample at the input.
+
 Short's boost bled by a slow flip enable
    A 0.5 um pull-down on the flip enable kept the flip boost high into the gap, where it gates the short's refill
    device, and the old sample left rose to 0.36 %. The pull-down is 1 um.

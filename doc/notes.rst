@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Failures met while the first cut was built, each with its cause and the fix that was kept. Figures name the bench
-and corner that showed them.
+Failures met while the converter was built and repaired, each with its cause and the fix that was kept. Figures
+name the bench and corner that showed them.
 
 Clock generator
 ---------------

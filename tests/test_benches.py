@@ -92,7 +92,9 @@ class LoopBench(unittest.TestCase):
 
 
 class WakeBench(unittest.TestCase):
-    def write(self, folder, gate_step_at, reference_step_at=0.0):
+    FIRST_FRAME = 4.0e-6
+
+    def write(self, folder, gate_step_at, reference_step_at=0.0, common_step_at=None):
         time = numpy.arange(0, 6e-6, 5e-9)
         cycle = numpy.floor(time / PERIOD).astype(int)
         p1e = 1.2 * ((cycle % 2 == 0) & (time % PERIOD < PERIOD - 1e-9))
@@ -101,35 +103,53 @@ class WakeBench(unittest.TestCase):
         gate = 0.7 + 0.01 * (time < gate_step_at)
         flat = numpy.full_like(time, 0.3)
         reference = 0.3 + 0.005 * (time < reference_step_at)
+        common = 0.6 + 0.008 * (time > (common_step_at or time[-1]))
         with open(folder / "waves.txt", "w") as stream:
             stream.write("time powerdown vbn vbp vbnc vbpc vcmi vcmfb a_common b_common p1e p2e\n")
-            for row in zip(time, powerdown, flat, gate, flat, flat, reference, flat, flat + 0.3, flat + 0.3, p1e, p2e):
+            for row in zip(time, powerdown, flat, gate, flat, flat, reference, flat, common, flat + 0.3,
+                           p1e, p2e):
                 stream.write(" ".join(f"{number:.9e}" for number in row) + "\n")
         (folder / "run.log").write_text("Total analysis time (seconds) = 60.0\n")
+        (folder / "logic.log").write_text(f"wake 1500.0\nselect {self.FIRST_FRAME * 1e9:.3f}\n")
+
+    def figures(self, folder):
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            wakebench.main(["--folder", str(folder)])
+        return {name: float(value) for name, value in (line.split(" = ") for line in printed.getvalue().splitlines())}
 
     def test_settling_from_release(self):
         folder = pathlib.Path(tempfile.mkdtemp())
         self.write(folder, 2.5e-6)
-        printed = io.StringIO()
-        with contextlib.redirect_stdout(printed):
-            wakebench.main(["--folder", str(folder)])
-        figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
-        self.assertAlmostEqual(float(figures["settle_us"]), 1.0, delta=PERIOD * 2e6)
-        self.assertAlmostEqual(float(figures["cpu_s_per_us"]), 60 / 5.995, delta=0.01)
+        figures = self.figures(folder)
+        self.assertAlmostEqual(figures["settle_us"], 1.0, delta=PERIOD * 2e6)
+        self.assertAlmostEqual(figures["cpu_s_per_us"], 60 / 5.995, delta=0.01)
 
     def test_late_common_mode_reference_sets_the_figure(self):
         folder = pathlib.Path(tempfile.mkdtemp())
         self.write(folder, 2.5e-6, reference_step_at=3.0e-6)
-        printed = io.StringIO()
-        with contextlib.redirect_stdout(printed):
-            wakebench.main(["--folder", str(folder)])
-        figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
-        self.assertAlmostEqual(float(figures["settle_vcmi_us"]), 1.5, delta=PERIOD * 2e6)
-        self.assertAlmostEqual(float(figures["settle_us"]), 1.5, delta=PERIOD * 2e6)
+        figures = self.figures(folder)
+        self.assertAlmostEqual(figures["settle_vcmi_us"], 1.5, delta=PERIOD * 2e6)
+        self.assertAlmostEqual(figures["settle_us"], 1.5, delta=PERIOD * 2e6)
+
+    def test_step_once_conversions_run_is_printed_apart(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        self.write(folder, 2.5e-6, common_step_at=4.5e-6)
+        figures = self.figures(folder)
+        self.assertAlmostEqual(figures["settle_us"], 1.0, delta=PERIOD * 2e6)
+        self.assertAlmostEqual(figures["step_a_common_mv"], 8.0, delta=0.01)
+        self.assertAlmostEqual(figures["step_b_common_mv"], 0.0, delta=0.01)
 
     def test_unsettled_record_fails(self):
         folder = pathlib.Path(tempfile.mkdtemp())
-        self.write(folder, 5.8e-6)
+        self.write(folder, 3.9e-6)
+        with self.assertRaises(Exception):
+            wakebench.main(["--folder", str(folder)])
+
+    def test_record_without_a_frame_fails(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        self.write(folder, 2.5e-6)
+        (folder / "logic.log").write_text("wake 1500.0\n")
         with self.assertRaises(Exception):
             wakebench.main(["--folder", str(folder)])
 

@@ -183,7 +183,8 @@ Nothing was simulated for the review itself. Each case was then repaired and cov
      - Loop benches start discharged, with no operating point, at a 2 ns print step, and end once their last frame
        is reported; block benches print at 1 ns; the drawn core is simulated with its fingers merged. Tighter
        tolerances stay, because doubling reltol or trtol moved a fitted radix by 0.0054 %.
-     - the README's CPU table, from the whole run
+     - the README's CPU table, from the closing run: 36 minutes on eight cores and 3.18 core-hours (2.53 in the run
+       before it, on the same netlists), the ramp 34 minutes; still over the budget and listed (ci_cpu)
    * - F5
      - The gain-boosting amplifiers are feedback loops whose stability has not been shown.
      - serious

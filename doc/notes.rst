@@ -282,6 +282,13 @@ Print step of the loop benches
    785 s instead of 827 s (19,411 accepted points instead of 22,624), and the fitted radices moved by less than
    0.00001 %.
 
+CPU of the whole run
+   The closing run took 11,441 s of ngspice CPU, 3.18 core-hours, and 36 minutes on eight cores; the whole run before
+   it, on the same netlists, took 9,095 s, so one run's CPU seconds vary by about a quarter. Against the first cut's
+   3.6 core-hours the starts without an operating point, the 2 ns print step, the shorter records and the merged
+   fingers of the drawn core saved more than the repairs added (the switch block grew from 94 to 118 devices and the
+   late-decision bench costs 450 s). It is still over the 3 core-hours that a two-core machine allows, and listed.
+
 Truncation tolerance
    Doubling reltol to 2e-4, or trtol to 14, cut the loop bench at tt by a third (547 s and 562 s), but moved the
    fitted radix of stage B by 0.0054 % and doubled the fit residuals (8.7 to 19 uV). That is over the 0.005 % that

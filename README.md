@@ -113,7 +113,7 @@ main figures, from those runs of this revision's circuits (the crossings are in 
 | | | settling to 10 uV, OTA block bench (ns) | 42.9 | 57.2 | 46.6 | 46.6 |
 | bias | 29 MOS | settling after release, block_bias in the closing run (us) | 0.64 | 1.14 | 0.79 | 0.79 |
 
-The OTA block bench's settling uses ideal-size switches and the schematic core, so the loop benches'
+The OTA block bench settles the schematic core through the bench's own switches, so the loop benches'
 figure on the extracted core (above, and 60.3 and 60.9 ns in the loop bench at ss_cold and ss_hot) is the one that
 counts. It reaches the 60 ns window at the slow corners, because the drawn core adds about 140 fF on each top plate
 and lowers the feedback factor. Linear incomplete settling is a gain error that the radix absorbs, and the convert

@@ -161,7 +161,7 @@ netlist. The loop benches start from a discharged power-down, with no operating 
 | loop | 8.0 us | 861 | 887 | 816 | 843 |
 | wakeup | 3.6 us | 349 | 386 | 337 | 321 |
 | powerdown | 7.2 us | | | | 238 |
-| late | 45 bit cycles | | | | 450 |
+| late | 3.3 us | | | | 450 |
 | stability | ac and noise | 3 | 8 | 3 | 1 |
 | block_bias, and again with the planted fault | 2.7 us | 36, 25 | 35, 31 | 32, 30 | 22, 33 |
 | core (mdac_core.toml, extracted core) | ac | 18 | 14 | 8 | 10 |

@@ -9,12 +9,11 @@ import argparse
 import dataclasses
 import os
 import pathlib
-import re
 import sys
 
 import numpy
 
-from . import decisions, decode, linearity, solve, stagefit, waves
+from . import cpu, decisions, decode, linearity, solve, stagefit, waves
 
 FRAME_CYCLES = 14
 CAPTURE_CYCLES = 20
@@ -119,11 +118,7 @@ def settling(record):
 
 def cpu_rate(folder, simulated):
     """CPU seconds per microsecond of transient, from the analysis time that ngspice's rusage wrote to run.log."""
-    text = (folder / "run.log").read_text(errors="replace")
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
-    if not found:
-        raise ValueError("run.log gives no analysis time")
-    return float(found[-1]) / (simulated * 1e6)
+    return cpu.analysis_seconds(folder / "run.log") / (simulated * 1e6)
 
 
 def cycle0_errors(conversions, offset=0.0):

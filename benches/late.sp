@@ -5,6 +5,7 @@ gull-radix late decision: clock generator, comparator and mdac a's switch block
 .include ../circuits/mdac_core.sp
 .include ../circuits/mdac_switches.sp
 .option method=gear reltol=1e-4 rshunt=1e12
+.option klu
 
 * Mdac a samples the input in phase 1, the strobe of pair a decides on it, and a's dac uses the
 * decision in phase 2. Pair b decides at the end of every phase 2, and its sign sets the old

@@ -1,0 +1,107 @@
+"""Curves of the datasheet, drawn from the run folders of one whole sign-off run.
+
+    python3 doc/plots.py build/signoff/gull_radix [--out doc]
+
+Every PNG that this writes is a generated file; the datasheet names the run that made it.
+"""
+
+import argparse
+import csv
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from gullradix import waves  # noqa: E402
+
+CORNER_TEMPERATURES = {"ss_cold": -40, "tt": 27, "ss_hot": 125, "ff_hot": 125}
+SIZE = (6.0, 3.4)
+
+
+def figure_values(run, bench):
+    """{(figure, corner): value} of one bench, from the post.log and run.log of each corner's folder."""
+    values = {}
+    for folder in sorted((run / "spec" / bench).iterdir()):
+        for log in ("run.log", "post.log"):
+            path = folder / log
+            if not path.exists():
+                continue
+            for line in path.read_text().splitlines():
+                words = line.split("=")
+                if len(words) != 2:
+                    continue
+                try:
+                    values[(words[0].strip(), folder.name)] = float(words[1])
+                except ValueError:
+                    continue
+    if not values:
+        raise FileNotFoundError(f"no figures of {bench} under {run}")
+    return values
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def radix_over_temperature(run, out):
+    values = figure_values(run, "loop")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for stage, marker in (("a", "o"), ("b", "s")):
+        for corner, temperature in CORNER_TEMPERATURES.items():
+            fit = values.get((f"fit_radix_{stage}", corner))
+            estimate = values.get((f"radix_{stage}", corner))
+            if fit is None:
+                raise KeyError(f"loop at {corner} printed no fit_radix_{stage}")
+            axis.plot(temperature, fit, marker, color="C0" if stage == "a" else "C1", fillstyle="none")
+            if estimate is not None:
+                axis.plot(temperature, estimate, "+", color="C0" if stage == "a" else "C1", markersize=10)
+            axis.annotate(corner, (temperature, fit), textcoords="offset points", xytext=(6, -3), fontsize=7)
+    axis.plot([], [], "o", color="C0", fillstyle="none", label="stage A, fitted")
+    axis.plot([], [], "s", color="C1", fillstyle="none", label="stage B, fitted")
+    axis.plot([], [], "+", color="gray", label="logic's estimate")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("effective radix")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, out / "radix_temperature.png")
+
+
+def wakeup(run, out, corner="ss_cold"):
+    table = waves.read_table(run / "spec" / "wakeup" / corner / "waves.txt")
+    time = table["time"] * 1e6
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
+    upper.plot(time, table["powerdown"], label="pd", color="gray")
+    for name in ("vbp", "vbn", "vcmi", "vcmfb"):
+        upper.plot(time, table[name], label=name)
+    upper.set_ylabel("V")
+    upper.legend(fontsize=7, ncol=5, loc="upper right")
+    upper.grid(alpha=0.3)
+    for name, label in (("a_common", "mdac A output cm"), ("b_common", "mdac B output cm")):
+        lower.plot(time, table[name], label=label)
+    lower.set_ylabel("V")
+    lower.set_xlabel(f"time (us), {corner}")
+    lower.legend(fontsize=7)
+    lower.grid(alpha=0.3)
+    save(figure, out / "wakeup.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("run", type=pathlib.Path, help="build/signoff/gull_radix of a whole run")
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path(__file__).parent)
+    args = parser.parse_args(argv)
+    radix_over_temperature(args.run, args.out)
+    wakeup(args.run, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

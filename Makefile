@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gull_radix.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 COSIM := build/rtl/logic_cosim.vvp
-RTL := rtl/gull_radix_logic.sv
+RTL := rtl/gull_radix_logic.sv rtl/gull_radix_calibration.sv rtl/gull_radix_encoder.sv
 
 .PHONY: all test unit rtl-check rtl-test signoff ramp-tt blocks crossings mismatch clean
 
@@ -19,10 +19,12 @@ rtl-check: $(RTL)
 unit:
 	$(PYTHON) -m unittest discover -s tests
 
-rtl-test: $(RTL) tests/rtl/sequencer_tb.sv
+rtl-test: $(RTL) tests/rtl/sequencer_tb.sv tests/rtl/reset_tb.sv
 	mkdir -p build/tests
-	iverilog -g2012 -Wall -o build/tests/sequencer_tb $^
+	iverilog -g2012 -Wall -o build/tests/sequencer_tb $(RTL) tests/rtl/sequencer_tb.sv
 	vvp -n build/tests/sequencer_tb
+	iverilog -g2012 -Wall -o build/tests/reset_tb $(RTL) tests/rtl/reset_tb.sv
+	vvp -n build/tests/reset_tb
 
 test: all unit rtl-check rtl-test
 

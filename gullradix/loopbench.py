@@ -13,7 +13,7 @@ import sys
 
 import numpy
 
-from . import cpu, decisions, decode, linearity, solve, stagefit, waves
+from . import agreement, cpu, decisions, decode, linearity, replay, solve, stagefit, waves
 
 FRAME_CYCLES = 14
 CAPTURE_CYCLES = 20
@@ -116,6 +116,11 @@ def settling(record):
     return worst, step
 
 
+def captured_bits(captures):
+    """(kind, decisions as 0 and 1) of each capture, in the order the logic made them."""
+    return [(capture.kind, list(capture.bits)) for capture in captures]
+
+
 def cpu_rate(folder, simulated):
     """CPU seconds per microsecond of transient, from the analysis time that ngspice's rusage wrote to run.log."""
     return cpu.analysis_seconds(folder / "run.log") / (simulated * 1e6)
@@ -176,6 +181,19 @@ def main(argv=None):
         figures["reference_radix_error_a_pct"] = abs(estimate_a / beta_a - 1) * 100
         figures["reference_radix_error_b_pct"] = abs(estimate_b / beta_b - 1) * 100
         figures["captures"] = len(captured)
+
+        # the logic's own q1.23 solve of the same captures, replayed in icarus after the transient
+        logic_a, logic_b = replay.radices(captured_bits(record.log.captures), folder / "replay")
+        figures["radix_a"] = logic_a
+        figures["radix_b"] = logic_b
+        figures["radix_error_a_pct"] = abs(logic_a / beta_a - 1) * 100
+        figures["radix_error_b_pct"] = abs(logic_b / beta_b - 1) * 100
+
+        # the same logic on the noiseless model of this run's stage fits
+        model_a, model_b = agreement.model_radices(stage_a, stage_b, folder)
+        figures["model_radix_a"] = model_a
+        figures["model_radix_b"] = model_b
+        figures["agreement_pct"] = max(abs(model_a / logic_a - 1), abs(model_b / logic_b - 1)) * 100
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -24,7 +24,12 @@ module gull_radix_logic (
     output logic [1:0]  capture_kind,
     output logic        capture_valid,
     output logic        calibrating,
-    output logic        ready
+    output logic        ready,
+    output logic [9:0]  code,
+    output logic        code_valid,
+    output logic        solved,
+    output logic [23:0] recip_a,
+    output logic [23:0] recip_b
 );
 
     localparam logic [5:0] WAKE_CYCLES = 6'd28;
@@ -32,7 +37,7 @@ module gull_radix_logic (
     localparam logic [4:0] FRAME_END = 5'd13;
     localparam logic [4:0] CAPTURE_END = 5'd19;
 
-    typedef enum logic [2:0] {OFF, WAKE, ALIGN, CAPTURE, CONVERT} state_t;
+    typedef enum logic [2:0] {OFF, WAKE, ALIGN, CAPTURE, SOLVE, CONVERT} state_t;
 
     state_t      state;
     state_t      previous;
@@ -43,9 +48,11 @@ module gull_radix_logic (
     logic [1:0]  pass;
     logic [18:0] decisions;
     logic        report;
+    logic [2:0]  cal_repeats;
 
+    // the repeat count is held from the start of the captures, so that the solve waits for exactly those
     logic [1:0] last_pass;
-    assign last_pass = (repeats == 3'd0 || repeats > 3'd4) ? 2'd3 : 2'(repeats - 3'd1);
+    assign last_pass = (cal_repeats == 3'd0 || cal_repeats > 3'd4) ? 2'd3 : 2'(cal_repeats - 3'd1);
 
     logic [4:0] frame_end;
     assign frame_end = (state == CAPTURE) ? CAPTURE_END : FRAME_END;
@@ -54,6 +61,19 @@ module gull_radix_logic (
     assign in_frame = (state == CAPTURE || state == CONVERT);
     assign last_cycle = in_frame && cycle == frame_end;
     assign calibration_done = (state == CAPTURE && kind == 2'd3 && pass == last_pass);
+
+    // solve and encoder
+    logic [12:0][23:0] weights;
+    logic [9:0]        encoded;
+    logic              clear, cal_done;
+    assign clear = !(state == CAPTURE || state == SOLVE);
+
+    gull_radix_calibration calibration (
+        .clk, .rst_n, .clear, .repeats(cal_repeats), .capture, .capture_kind, .capture_valid,
+        .recip_a, .recip_b, .weights, .done(cal_done)
+    );
+
+    gull_radix_encoder encoder (.decisions(decisions[12:0]), .weights, .code(encoded));
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -79,6 +99,10 @@ module gull_radix_logic (
             capture_valid <= 1'b0;
             calibrating   <= 1'b0;
             ready         <= 1'b0;
+            cal_repeats   <= '0;
+            code          <= '0;
+            code_valid    <= 1'b0;
+            solved        <= 1'b0;
         end else if (!en) begin
             state         <= OFF;
             pd            <= 1'b1;
@@ -92,8 +116,13 @@ module gull_radix_logic (
             capture_valid <= 1'b0;
             calibrating   <= 1'b0;
             ready         <= 1'b0;
+            raw           <= '0;
+            code          <= '0;
+            code_valid    <= 1'b0;
+            solved        <= 1'b0;
         end else begin
             raw_valid     <= 1'b0;
+            code_valid    <= 1'b0;
             capture_valid <= 1'b0;
             force_en      <= 1'b0;
             force_val     <= 1'b0;
@@ -103,16 +132,18 @@ module gull_radix_logic (
             if (in_frame && cycle != 5'd0)
                 decisions[cycle - 5'd1] <= dec;
 
-            // the previous frame's last decision arrives in cycle 0 of this one
-            if (in_frame && cycle == 5'd0 && report) begin
+            // the previous frame's last decision arrives in cycle 0 of this one, or in the first cycle of the solve
+            if ((in_frame || state == SOLVE) && cycle == 5'd0 && report) begin
                 report <= 1'b0;
                 if (previous == CAPTURE) begin
                     capture       <= {dec, decisions[18:0]};
                     capture_kind  <= previous_kind;
                     capture_valid <= 1'b1;
                 end else begin
-                    raw       <= decisions[12:0];
-                    raw_valid <= 1'b1;
+                    raw        <= decisions[12:0];
+                    raw_valid  <= 1'b1;
+                    code       <= encoded;
+                    code_valid <= 1'b1;
                 end
             end
 
@@ -137,14 +168,24 @@ module gull_radix_logic (
                         pass     <= '0;
                         kind     <= '0;
                         sel_ext  <= 1'b1;
-                        if (cal_en) begin
+                        if (cal_en && !solved) begin
                             state       <= CAPTURE;
                             zero        <= 1'b1;
                             calibrating <= 1'b1;
+                            cal_repeats <= repeats;
                         end else begin
                             state <= CONVERT;
                             ready <= 1'b1;
                         end
+                    end
+                end
+
+                // the loop runs free with its input deselected until the radices are solved
+                SOLVE: begin
+                    if (cal_done) begin
+                        state       <= ALIGN;
+                        solved      <= 1'b1;
+                        calibrating <= 1'b0;
                     end
                 end
 
@@ -156,7 +197,7 @@ module gull_radix_logic (
                     end else begin
                         // the input stays selected until the top plates have opened at the end of cycle 0
                         cycle   <= last_cycle ? 5'd0 : cycle + 5'd1;
-                        sel_ext <= last_cycle || cycle == 5'd0;
+                        sel_ext <= (last_cycle && !calibration_done) || cycle == 5'd0;
                         zero    <= (last_cycle && state == CAPTURE && !calibration_done) || (cycle == 5'd0 && zero);
 
                         // forced and mid-scale decisions for the strobe at the end of this cycle
@@ -179,11 +220,8 @@ module gull_radix_logic (
                                 kind <= kind + 2'd1;
                                 if (kind == 2'd3)
                                     pass <= pass + 2'd1;
-                                if (calibration_done) begin
-                                    state       <= CONVERT;
-                                    calibrating <= 1'b0;
-                                    ready       <= 1'b1;
-                                end
+                                if (calibration_done)
+                                    state <= SOLVE;
                             end
                         end
                     end

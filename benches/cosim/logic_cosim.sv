@@ -15,6 +15,9 @@ module logic_cosim (
     logic [19:0] capture;
     logic [1:0] capture_kind;
     logic raw_valid, capture_valid, calibrating, ready;
+    logic [9:0] code;
+    logic code_valid, solved;
+    logic [23:0] recip_a, recip_b;
 
     gull_radix_logic logic_core (.*);
 

@@ -10,6 +10,9 @@ module sequencer_tb;
     logic [12:0] raw;
     logic [19:0] capture;
     logic [1:0] capture_kind;
+    logic [9:0] code;
+    logic code_valid, solved;
+    logic [23:0] recip_a, recip_b;
 
     gull_radix_logic dut (.*);
 
@@ -67,6 +70,8 @@ module sequencer_tb;
             if (capture_kind[1] == 1 && capture[1] !== capture_kind[0]) fail("stage B was not forced");
             if (capture_kind[1] == 1 && capture[0] !== 1'b0) fail("stage A was not at mid-scale");
         end
+        if (code_valid !== raw_valid) fail("code_valid and raw_valid differ");
+        if (ready && !solved) fail("ready without a solve");
         if (raw_valid) begin
             frames_seen++;
             if (raw !== history[12:0]) fail($sformatf("frame %b, comparator gave %b", raw, history[12:0]));
@@ -77,7 +82,7 @@ module sequencer_tb;
         #100 rst_n = 1;
         #200 en = 1;
         wait (ready);
-        if (captures_seen != 0 && captures_seen != 7) fail("captures reported before the end of calibration");
+        if (captures_seen != 8) fail($sformatf("%0d captures reported before ready, expected 8", captures_seen));
         if (first_capture_cycle - release_cycle < 28) fail("calibration started before the 2 us wake-up");
         $display("calibration done after %0d cycles from release", cycle_count - release_cycle);
         repeat (60) @(posedge clk);

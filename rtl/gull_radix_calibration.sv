@@ -1,0 +1,334 @@
+`timescale 1ns / 1ps
+
+module gull_radix_calibration (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              clear,
+    input  logic [2:0]        repeats,
+    input  logic [19:0]       capture,
+    input  logic [1:0]        capture_kind,
+    input  logic              capture_valid,
+    output logic [23:0]       recip_a,
+    output logic [23:0]       recip_b,
+    output logic [12:0][23:0] weights,
+    output logic              done
+);
+
+    // q1.23 unless noted
+    localparam logic [23:0] ONE = 24'h800000;
+    localparam logic [23:0] RECIP_START = 24'd4510004;
+    localparam logic [23:0] RECIP_MIN = 24'h400000;
+    localparam logic [23:0] RECIP_MAX = 24'h500000;
+    localparam logic [23:0] CODE_SCALE = 24'd8598323;
+    localparam logic [1:0]  LAST_ITERATION = 2'd3;
+
+    typedef enum logic [3:0] {
+        COLLECT, PASS, JACOBIAN, DETERMINANT, DIVIDE, MATRIX, STEP, WEIGHTS, FINISHED
+    } state_t;
+
+    state_t state;
+    logic [4:0] count;
+    logic [4:0] phase;
+    logic [1:0] iteration;
+
+    // per-index sums of bit differences, stage A forced and stage B forced
+    logic signed [3:0] sum_a [20];
+    logic signed [3:0] sum_b [20];
+
+    // errors q3.24; chord holds partial sums of the errors (q6.24), then the jacobian (q3.24), then its inverse (q3.22)
+    logic [23:0]        recip_a_work, recip_b_work;
+    logic [23:0]        weight;
+    logic signed [27:0] error_a, error_b;
+    logic signed [30:0] chord [4];
+    logic [27:0]        determinant;
+    logic [27:0]        remainder;
+    logic               negative;
+    logic signed [25:0] inverse;
+    logic signed [27:0] delta;
+
+    logic [4:0] target;
+    assign target = (repeats == 3'd0 || repeats > 3'd4) ? 5'd16 : {repeats[2:0], 2'b00};
+
+    // shared multiplier, rounded at 2^-23
+    logic signed [27:0] mul_a;
+    logic signed [25:0] mul_b;
+    logic signed [53:0] mul_full;
+    logic signed [30:0] mul_out;
+    assign mul_full = mul_a * mul_b;
+    assign mul_out = 31'((mul_full + 54'sd4194304) >>> 23);
+
+    // weight n is the product of the reciprocal radices of decisions 1 to n, so an even n multiplies by recip_a
+    logic        odd;
+    logic [1:0]  slot;
+    logic [23:0] pass_recip, weights_recip;
+    assign odd = phase[0];
+    assign slot = phase[1:0];
+    assign pass_recip = odd ? recip_a_work : recip_b_work;
+    assign weights_recip = odd ? recip_b_work : recip_a_work;
+
+    always_comb begin
+        mul_a = '0;
+        mul_b = '0;
+        case (state)
+            PASS: begin
+                mul_a = 28'($unsigned(weight));
+                mul_b = 26'($unsigned(pass_recip));
+            end
+            DETERMINANT: begin
+                mul_a = odd ? 28'(chord[1]) : 28'(chord[0]);
+                mul_b = odd ? 26'(chord[2] >>> 2) : 26'(chord[3] >>> 2);
+            end
+            MATRIX: begin
+                mul_a = 28'(chord[slot - 2'd1]);
+                mul_b = inverse;
+            end
+            STEP: begin
+                mul_a = odd ? error_b : error_a;
+                mul_b = 26'(chord[slot]);
+            end
+            WEIGHTS: begin
+                mul_a = (phase == 5'd0) ? 28'($unsigned(ONE - recip_a_work)) : 28'($unsigned(weight));
+                mul_b = (phase == 5'd0) ? 26'($unsigned(CODE_SCALE)) : 26'($unsigned(weights_recip));
+            end
+            default: ;
+        endcase
+    end
+
+    // running errors of the pass
+    logic signed [3:0]  pass_sum_a, pass_sum_b;
+    logic signed [27:0] term_a, term_b;
+    logic signed [27:0] next_error_a, next_error_b;
+    assign pass_sum_a = (phase < 5'd20) ? sum_a[phase] : 4'sd0;
+    assign pass_sum_b = (phase < 5'd20) ? sum_b[phase] : 4'sd0;
+    assign term_a = pass_sum_a * $signed({1'b0, weight});
+    assign term_b = pass_sum_b * $signed({1'b0, weight});
+    assign next_error_a = error_a + term_a;
+    assign next_error_b = error_b + term_b;
+
+    // u dw_n/du is floor(n/2) w_n for stage A and ceil(n/2) w_n for stage B, summed by parts from the running errors
+    logic signed [30:0] wide_error_a, wide_error_b, wide_next_a, wide_next_b;
+    assign wide_error_a = 31'(error_a);
+    assign wide_error_b = 31'(error_b);
+    assign wide_next_a = 31'(next_error_a);
+    assign wide_next_b = 31'(next_error_b);
+
+    // newton update held to radices of 1.6 to 2, so that no error can leave +-8
+    logic signed [31:0] step_sum, stepped;
+    logic [23:0]        clamped;
+    assign step_sum = 32'(delta) + 32'(mul_out);
+    assign stepped = 32'($signed({1'b0, phase[1] ? recip_b_work : recip_a_work})) - step_sum;
+    assign clamped = (stepped < 32'($signed({1'b0, RECIP_MIN}))) ? RECIP_MIN
+                   : (stepped > 32'($signed({1'b0, RECIP_MAX}))) ? RECIP_MAX : stepped[23:0];
+
+    // the numerator is u0 * 2^21, whose low 25 bits hold the last 4 bits of u0 and then zeros
+    logic [28:0] shifted;
+    logic        numerator_bit;
+    assign numerator_bit = (phase >= 5'd1 && phase <= 5'd4) ? RECIP_START[5'd4 - phase] : 1'b0;
+    assign shifted = {remainder, numerator_bit};
+
+    logic [27:0] magnitude;
+    assign magnitude = determinant[27] ? 28'(-determinant) : determinant;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            // the weights pass after reset fills in the weights of the design radix
+            state        <= WEIGHTS;
+            count        <= '0;
+            phase        <= '0;
+            iteration    <= '0;
+            recip_a_work <= RECIP_START;
+            recip_b_work <= RECIP_START;
+            recip_a      <= RECIP_START;
+            recip_b      <= RECIP_START;
+            weights      <= '0;
+            weight       <= '0;
+            error_a      <= '0;
+            error_b      <= '0;
+            determinant  <= '0;
+            remainder    <= '0;
+            negative     <= 1'b0;
+            inverse      <= '0;
+            delta        <= '0;
+            done         <= 1'b0;
+            for (int n = 0; n < 20; n++) begin
+                sum_a[n] <= '0;
+                sum_b[n] <= '0;
+            end
+            for (int k = 0; k < 4; k++)
+                chord[k] <= '0;
+        end else if (clear && state != WEIGHTS) begin
+            // the weights pass always finishes, so that the radices and the weights stay one set
+            state <= COLLECT;
+            count <= '0;
+            done  <= 1'b0;
+            for (int n = 0; n < 20; n++) begin
+                sum_a[n] <= '0;
+                sum_b[n] <= '0;
+            end
+        end else begin
+            case (state)
+                COLLECT: begin
+                    if (capture_valid) begin
+                        for (int n = 0; n < 20; n++) begin
+                            if (!capture_kind[1])
+                                sum_a[n] <= capture_kind[0] ? sum_a[n] - 4'(capture[n]) : sum_a[n] + 4'(capture[n]);
+                            else if (n != 0)
+                                sum_b[n] <= capture_kind[0] ? sum_b[n] - 4'(capture[n]) : sum_b[n] + 4'(capture[n]);
+                        end
+                        count <= count + 5'd1;
+                        if (count + 5'd1 == target) begin
+                            state        <= PASS;
+                            phase        <= '0;
+                            iteration    <= '0;
+                            recip_a_work <= RECIP_START;
+                            recip_b_work <= RECIP_START;
+                            weight       <= ONE;
+                            error_a      <= '0;
+                            error_b      <= '0;
+                            for (int k = 0; k < 4; k++)
+                                chord[k] <= '0;
+                        end
+                    end
+                end
+
+                PASS: begin
+                    weight  <= mul_out[23:0];
+                    error_a <= next_error_a;
+                    error_b <= next_error_b;
+                    if (iteration == 2'd0 && odd && phase != 5'd19) begin
+                        chord[0] <= chord[0] + wide_next_a;
+                        chord[2] <= chord[2] + wide_next_b;
+                    end
+                    if (iteration == 2'd0 && !odd) begin
+                        chord[1] <= chord[1] + wide_next_a;
+                        chord[3] <= chord[3] + wide_next_b;
+                    end
+                    phase <= phase + 5'd1;
+                    if (phase == 5'd19) begin
+                        phase <= '0;
+                        if (iteration == 2'd0)
+                            state <= JACOBIAN;
+                        else
+                            state <= STEP;
+                    end
+                end
+
+                // chord = [p q; r s] = u0 times the jacobian at u0, rows stage A and stage B forced
+                JACOBIAN: begin
+                    chord[0] <= (wide_error_a <<< 3) + wide_error_a - chord[0];
+                    chord[1] <= (wide_error_a <<< 3) + (wide_error_a <<< 1) - chord[1];
+                    chord[2] <= (wide_error_b <<< 3) + wide_error_b - chord[2];
+                    chord[3] <= (wide_error_b <<< 3) + (wide_error_b <<< 1) - chord[3];
+                    state    <= DETERMINANT;
+                end
+
+                DETERMINANT: begin
+                    phase <= phase + 5'd1;
+                    if (phase == 5'd0) begin
+                        determinant <= 28'(mul_out);
+                    end else begin
+                        determinant <= determinant - 28'(mul_out);
+                        phase       <= '0;
+                        state       <= DIVIDE;
+                    end
+                end
+
+                // inverse = u0 / det in q4.21 by restoring division, one quotient bit a cycle
+                DIVIDE: begin
+                    phase <= phase + 5'd1;
+                    if (phase == 5'd0) begin
+                        negative    <= determinant[27];
+                        determinant <= magnitude;
+                        remainder   <= 28'(RECIP_START >> 4);
+                        inverse     <= '0;
+                    end else if (phase <= 5'd25) begin
+                        if (shifted >= {1'b0, determinant}) begin
+                            remainder <= 28'(shifted - {1'b0, determinant});
+                            inverse   <= {inverse[24:0], 1'b1};
+                        end else begin
+                            remainder <= shifted[27:0];
+                            inverse   <= {inverse[24:0], 1'b0};
+                        end
+                    end else begin
+                        // a determinant below u0 / 16 saturates the inverse
+                        if (determinant <= 28'(RECIP_START >> 4))
+                            inverse <= negative ? -26'sd33554431 : 26'sd33554431;
+                        else if (negative)
+                            inverse <= -inverse;
+                        phase <= '0;
+                        state <= MATRIX;
+                    end
+                end
+
+                // adjugate, then each entry times u0 / det
+                MATRIX: begin
+                    phase <= phase + 5'd1;
+                    if (phase == 5'd0) begin
+                        chord[0] <= chord[3];
+                        chord[1] <= -chord[1];
+                        chord[2] <= -chord[2];
+                        chord[3] <= chord[0];
+                    end else begin
+                        chord[slot - 2'd1] <= saturate(mul_out);
+                        if (phase == 5'd4) begin
+                            phase <= '0;
+                            state <= STEP;
+                        end
+                    end
+                end
+
+                STEP: begin
+                    phase <= phase + 5'd1;
+                    case (slot)
+                        2'd0, 2'd2: delta <= 28'(mul_out);
+                        2'd1: recip_a_work <= clamped;
+                        default: begin
+                            recip_b_work <= clamped;
+                            phase        <= '0;
+                            iteration    <= iteration + 2'd1;
+                            if (iteration == LAST_ITERATION) begin
+                                state <= WEIGHTS;
+                            end else begin
+                                state   <= PASS;
+                                weight  <= ONE;
+                                error_a <= '0;
+                                error_b <= '0;
+                            end
+                        end
+                    endcase
+                end
+
+                // code weights 1.025 (1 - u_A) w_n, so that 512 times their signed sum is 524.8 v
+                WEIGHTS: begin
+                    phase              <= phase + 5'd1;
+                    weight             <= mul_out[23:0];
+                    weights[4'(phase)] <= mul_out[23:0];
+                    if (phase == 5'd0) begin
+                        recip_a <= recip_a_work;
+                        recip_b <= recip_b_work;
+                    end
+                    if (phase == 5'd12) begin
+                        phase <= '0;
+                        done  <= !clear;
+                        if (clear)
+                            state <= COLLECT;
+                        else
+                            state <= FINISHED;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    function automatic logic signed [30:0] saturate(input logic signed [30:0] value);
+        if (value > 31'sd33554431)
+            return 31'sd33554431;
+        else if (value < -31'sd33554432)
+            return -31'sd33554432;
+        else
+            return value;
+    endfunction
+
+endmodule

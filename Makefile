@@ -4,7 +4,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 COSIM := build/rtl/logic_cosim.vvp
 RTL := rtl/gull_radix_logic.sv rtl/gull_radix_calibration.sv rtl/gull_radix_encoder.sv
 
-.PHONY: all test unit rtl-check rtl-test signoff ramp-tt blocks crossings mismatch clean
+.PHONY: all test unit rtl-check rtl-test signoff ramp-tt blocks crossings mismatch delay-range clean
 
 all: $(COSIM)
 
@@ -57,6 +57,14 @@ crossings: all
 mismatch: all
 	for bench in comparator ota; do \
 	  signoff sim $(CONFIG) block_$$bench --corner tt --samples 8 -j 4 --out build/mismatch/$$bench || true; \
+	done
+
+# the loop bench with the routed logic's clock-to-control delay at both ends of its range (flow.control_delay_*),
+# at each corner, outside ci; results go to doc/notes.rst
+DELAY_RANGE ?= 0.5n,2n
+delay-range: all extracted
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) loop --corner $$corner --at logic_delay=$(DELAY_RANGE) -j 2 --out build/delay/$$corner || true; \
 	done
 
 # the drawn mdac core and its picture; PDK_ROOT must point at the kit

@@ -175,6 +175,24 @@ Quantisation hidden by evenly spaced levels
    The first convert levels were 96 LSB apart, so every level had the same quantisation error and the line fit
    removed it (0.004 LSB). The levels are now spaced by fractions of an LSB.
 
+Calibration logic
+-----------------
+
+Weights indexed from the wrong end
+   The first statement of the weights for the fixed-point solve multiplied the reciprocal radices of decisions 0 to
+   n - 1 into weight n. With unequal radices that swaps the two roots, so a stage A at 1.80 and a stage B at 1.92
+   came back as 1.92 and 1.80 (found numerically against the floating-point solve). Weight n is the product over
+   decisions 1 to n, which is the floating-point solve's weights divided by 1/beta_A and has the same root.
+
+Two chord iterations too few
+   With the Jacobian held at the design radix of 1.86, two iterations from radices of 1.80 or 1.92 left 0.013 % and
+   0.016 % of error, in floating point and in the logic alike, against 0.002 % wanted. Three leave 0.0007 % and
+   0.001 %. The logic runs four, and the whole solve takes 145 bit cycles.
+
+Icarus and the model's parameter reader
+   Icarus 13 accepts neither a case statement on strings nor ``string.getc``, and its first reader of the parameter
+   file stopped on every line. Names are now compared with ``==`` one by one.
+
 Layout
 ------
 

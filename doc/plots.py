@@ -27,7 +27,7 @@ def figure_values(run, bench):
     """{(figure, corner): value} of one bench, from the post.log and run.log of each corner's folder."""
     values = {}
     for folder in sorted((run / "spec" / bench).iterdir()):
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = folder / log
             if not path.exists():
                 continue
@@ -93,6 +93,46 @@ def wakeup(run, out, corner="ss_cold"):
     save(figure, out / "wakeup.png")
 
 
+def timing(run, out):
+    """Wake-up, calibration and conversion as the logic sequences them, with the lengths the logic bench measured."""
+    values = figure_values(run, "logic")
+    cal_cycles = values[("cal_cycles", "tt")]
+    first_code = values[("first_code_us", "tt")]
+    period = 1e6 / 14e6
+    wait, capture, captures = 28, 20, 16
+    solve = cal_cycles - wait - capture * captures
+    figure, axis = plt.subplots(figsize=(7.0, 2.6))
+    rows = ["en", "pd", "zero", "calibrating", "ready", "code_valid"]
+    spans = {
+        "en": [(0, 700)],
+        "pd": [(-100, 1)],
+        "zero": [(wait, wait + capture * captures)],
+        "calibrating": [(wait, cal_cycles)],
+        "ready": [(cal_cycles, 60 / period)],
+        "code_valid": [(first_code / period + 14 * k, first_code / period + 14 * k + 1) for k in range(6)],
+    }
+    for index, name in enumerate(rows):
+        level = len(rows) - 1 - index
+        for start, end in spans[name]:
+            axis.fill_between([max(start * period, -5), min(end * period, 48)], level + 0.1, level + 0.7, step="pre",
+                              color="C0" if name != "pd" else "gray", alpha=0.8)
+        axis.text(-6.5, level + 0.3, name, fontsize=8, va="center")
+    for start, end, label in ((0, wait, "2 us wait"), (wait, wait + capture * captures, "16 captures of 20 cycles"),
+                              (wait + capture * captures, cal_cycles, f"solve, {solve:.0f} cycles")):
+        axis.annotate("", (start * period, len(rows) + 0.2), (end * period, len(rows) + 0.2),
+                      arrowprops={"arrowstyle": "<->", "lw": 0.8})
+        axis.text((start + end) / 2 * period, len(rows) + 0.45, label, fontsize=7, ha="center")
+    axis.axvline(first_code, color="C3", lw=0.8, ls="--")
+    axis.text(first_code + 0.3, 0.2, f"first code {first_code:.1f} us", fontsize=7, color="C3")
+    axis.set_xlim(-7, 48)
+    axis.set_ylim(-0.2, len(rows) + 0.9)
+    axis.set_yticks([])
+    axis.set_xlabel("time after en rises (us), 14 MHz bit clock")
+    for side in ("left", "right", "top"):
+        axis.spines[side].set_visible(False)
+    save(figure, out / "timing.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("run", type=pathlib.Path, help="build/signoff/gull_radix of a whole run")
@@ -100,6 +140,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     radix_over_temperature(args.run, args.out)
     wakeup(args.run, args.out)
+    timing(args.run, args.out)
     return 0
 
 

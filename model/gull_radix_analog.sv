@@ -1,10 +1,5 @@
 `timescale 1ns / 1ps
 
-// Real-number model of the converter loop as the logic sees it: two stages with their measured transfer per
-// decision, the comparator pairs with their thresholds and decision time, and the sampled and amplified noise.
-// A stage input is the differential voltage on the sampling mdac's Cs bottom plates when its top plates open,
-// and a residue is the next stage's input, so each transfer fit already holds the switches and the next
-// stage's sampling.
 module gull_radix_analog (
     input  logic clk,
     input  logic pd,
@@ -22,7 +17,9 @@ module gull_radix_analog (
     localparam int PARAMETERS = 23;
     localparam real OVERDRIVE_REFERENCE = 1e-3;
 
-    // stage fits, r = c0 + c1 x + c3 x^3
+    // Stage fits r = c0 + c1 x + c3 x^3, per decision. The input x is read on the sampling mdac's Cs bottom plates
+    // as its top plates open, and r is the next stage's x, so each fit holds the switches and the next stage's
+    // sampling, and its settling at the bit clock of the run that measured it.
     real a_p_c0, a_p_c1, a_p_c3;
     real a_n_c0, a_n_c1, a_n_c3;
     real a_m_c0, a_m_c1, a_m_c3;

@@ -85,12 +85,23 @@ xdacp_on dacp_enable dacp_bar awake vdd sg13_lv_pmos w=4u l=0.13u  ; dac booster
 xdacp_off dacp_enable dacp_bar vss vss sg13_lv_nmos w=1u l=0.13u  ; fall is not timing critical
 xdacn_on dacn_enable dacn_bar awake vdd sg13_lv_pmos w=4u l=0.13u  ; dac booster within 1 ns
 xdacn_off dacn_enable dacn_bar vss vss sg13_lv_nmos w=1u l=0.13u  ; fall is not timing critical
-xmid_on1 mid_a dp flip_enable vdd sg13_lv_pmos w=3u l=0.13u  ; mid short gate within 1 ns
-xmid_on2 mid_enable dn mid_a vdd sg13_lv_pmos w=3u l=0.13u  ; as above
+
+* mid-scale short
+* When a decision flips, the comparator's output register lets dp and dn both sit low for about
+* 0.4 ns, which at the phase edge would read as mid-scale. mid_ready therefore rises through long,
+* weak devices that ignore that gap, and either dac enable holds it low once a set is chosen.
+xmid_ready1 mid_ready_a dp vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; weak, mid_ready_bar falls 0.45 ns (ff_hot) to 0.7 ns (ss_cold) after dp and dn
+xmid_ready2 mid_ready dn mid_ready_a vdd sg13_lv_pmos w=0.3u l=0.5u  ; as xmid_ready1
+xmid_dp mid_ready dp vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum
+xmid_dn mid_ready dn vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum
+xmid_dacp mid_ready dacp_enable vss vss sg13_lv_nmos w=0.3u l=0.13u  ; overrides the weak pull-up
+xmid_dacn mid_ready dacn_enable vss vss sg13_lv_nmos w=0.3u l=0.13u  ; as xmid_dacp
+xmid_bar_on mid_ready_bar mid_ready awake vdd sg13_lv_pmos w=1u l=0.13u
+xmid_bar_off mid_ready_bar mid_ready vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmid_on mid_enable mid_ready_bar flip_enable vdd sg13_lv_pmos w=4u l=0.13u  ; mid short gate within 1 ns
 xmid_off1 mid_enable p2b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small
-xmid_off2 mid_enable dp vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small
-xmid_off3 mid_enable dn vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small
-xmid_offp mid_enable dacp_enable vss vss sg13_lv_nmos w=2u l=0.13u  ; holds mid off while dp and dn cross after the dac has chosen
+xmid_off2 mid_enable mid_ready_bar vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small
+xmid_offp mid_enable dacp_enable vss vss sg13_lv_nmos w=2u l=0.13u  ; holds the gate low while a dac set is closed
 xmid_offn mid_enable dacn_enable vss vss sg13_lv_nmos w=2u l=0.13u  ; as xmid_offp
 
 * boosters, phase 1 ones refilled in phase 2 and the other way round

@@ -138,6 +138,21 @@ Short's boost bled by a slow flip enable
    A 0.5 um pull-down on the flip enable kept the flip boost high into the gap, where it gates the short's refill
    device, and the old sample left rose to 0.36 %. The pull-down is 1 um.
 
+Mid-scale short closed by a flipping decision
+   The mid short's gate was pulled up from the flip enable through two PMOS gated by dp and dn. When a decision
+   flips near the p2 edge, the comparator's output register drops the old output before it raises the new one, so
+   dp and dn are both low for up to 0.4 ns. The gate then rose to 0.74 V at ff_hot (late, mid_enable_max_v), against
+   the short's threshold of 0.11 V there, while a dac set closed. Gating that pull-up by the two dac enables removed
+   the glitch for flips after the edge but left 0.48 V for a flip just before it, because neither enable has risen
+   by then (a sweep of the flip time in a deck of the clock generator, switch block and output register, not kept).
+   The gate is now pulled up through one PMOS gated by mid_ready_bar. mid_ready rises through two weak 0.3/0.5 um
+   PMOS on dp and dn, so mid_ready_bar falls 0.45 ns (ff_hot) to 0.7 ns (ss_cold) after both are low and ignores
+   the flip, and dp, dn and either dac enable pull it low. At mid-scale the comparator clears dp and dn 0.45 ns
+   (ff_hot) to 1.7 ns (ss_cold) before the edge. The gate now stays below 17 mV (late, ff_hot), and the short closes
+   0.33 ns (ff_hot) and 0.58 ns (ss_cold) after the edge, against 0.52 and 0.78 ns before (block_switches).
+   mid_ready is driven from vdd so that it is defined in power-down, and its pull-downs leak about 8 nA per switch
+   block at ff_hot.
+
 Comparator
 ----------
 

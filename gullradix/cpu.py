@@ -1,4 +1,8 @@
-"""CPU seconds of every ngspice run of a sign-off run folder, by bench and corner, from the rusage lines of run.log."""
+"""CPU seconds of every run of a sign-off run folder, by bench and corner.
+
+A deck's run.log holds ngspice's analysis time, which this build measures as elapsed time, so it reads high on a
+busy machine. A command bench (model, logic, flow) prints its own cpu_s, the CPU time of its child processes.
+"""
 
 import argparse
 import pathlib
@@ -6,6 +10,7 @@ import re
 import sys
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.MULTILINE)
+COMMAND = re.compile(r"^cpu_s = (\S+)", re.MULTILINE)
 
 
 class CpuError(ValueError):
@@ -27,15 +32,32 @@ def analysis_seconds(log):
         raise CpuError(f"{log}: unreadable analysis time {found[-1]!r}") from None
 
 
+def command_seconds(log):
+    """The cpu_s figure that a command bench printed in its command.log."""
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise CpuError(f"{log}: {error.strerror}") from None
+    found = COMMAND.findall(text)
+    if len(found) != 1:
+        raise CpuError(f"{log}: expected one cpu_s figure, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise CpuError(f"{log}: unreadable cpu_s {found[0]!r}") from None
+
+
 def table(folder):
     """{(bench, corner or sample): seconds} for every run.log in a spec/BENCH/CORNER folder below folder; the runs
     of a planted fault carry the fault's folder in front of the bench's name."""
     runs = {}
     folder = pathlib.Path(folder)
-    for log in sorted(folder.glob("**/spec/*/*/run.log")):
+    logs = sorted(folder.glob("**/spec/*/*/run.log")) + sorted(folder.glob("**/spec/*/*/command.log"))
+    for log in logs:
         owner = log.parent.parent.parent.parent.relative_to(folder).as_posix()
         bench = log.parent.parent.name if owner == "." else f"{owner}/{log.parent.parent.name}"
-        runs[(bench, log.parent.name)] = analysis_seconds(log)
+        reader = analysis_seconds if log.name == "run.log" else command_seconds
+        runs[(bench, log.parent.name)] = reader(log)
     if not runs:
         raise CpuError(f"{folder}: no run.log under spec/")
     return runs

@@ -30,6 +30,21 @@ class Cpu(unittest.TestCase):
             cpu.main([str(self.folder)])
         self.assertIn("total: 1442 s, 0.40 core-hours", printed.getvalue())
 
+    def test_command_bench_cpu(self):
+        folder = self.folder / "spec" / "model" / "tt_sample_3"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("enob = 9.5\ncpu_s = 412.5\n")
+        self.assertEqual(cpu.table(self.folder)[("model", "tt_sample_3")], 412.5)
+
+    def test_command_bench_without_cpu_fails(self):
+        for text in ("enob = 9.5\n", "cpu_s = 1\ncpu_s = 2\n", "cpu_s = fast\n"):
+            with self.subTest(text=text):
+                folder = pathlib.Path(tempfile.mkdtemp()) / "spec" / "logic" / "tt"
+                folder.mkdir(parents=True)
+                (folder / "command.log").write_text(text)
+                with self.assertRaises(cpu.CpuError):
+                    cpu.table(folder.parents[2])
+
     def test_run_without_analysis_time_fails(self):
         run_log(self.folder / "spec" / "ramp" / "tt", "ngspice stopped: timestep too small\n")
         with self.assertRaises(cpu.CpuError):

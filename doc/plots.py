@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from gullradix import waves  # noqa: E402
+from gullradix import codedensity, modelbench, spectrum, waves  # noqa: E402
 
 CORNER_TEMPERATURES = {"ss_cold": -40, "tt": 27, "ss_hot": 125, "ff_hot": 125}
 SIZE = (6.0, 3.4)
@@ -93,6 +93,40 @@ def wakeup(run, out, corner="ss_cold"):
     save(figure, out / "wakeup.png")
 
 
+def spectrum_plot(run, out, corner="tt"):
+    codes, _ = modelbench.read_model_output(run / "spec" / "model" / corner / "sine.out")
+    record = numpy.asarray(codes, dtype=float)
+    record = record - record.mean()
+    window = numpy.fft.rfft(record)
+    power = numpy.abs(window) ** 2
+    power_db = 10 * numpy.log10(power / power.max() + 1e-30)
+    bins = numpy.arange(power.size) / record.size
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(bins * 1e3, power_db, lw=0.6)
+    found = spectrum.enob(codes, modelbench.SINE_CYCLES)
+    axis.set_title(f"model at {corner}, {record.size} points, ENOB {found:.2f} bit", fontsize=9)
+    axis.set_xlabel("frequency (kHz) at 1 MS/s")
+    axis.set_ylabel("dB relative to the signal")
+    axis.set_ylim(-130, 5)
+    axis.grid(alpha=0.3)
+    save(figure, out / "spectrum.png")
+
+
+def linearity_plot(run, out, corner="tt"):
+    codes, _ = modelbench.read_model_output(run / "spec" / "model" / corner / "ramp.out")
+    found = codedensity.linearity(numpy.asarray(codes))
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
+    upper.plot(numpy.arange(1, 1023), found.dnl, lw=0.5)
+    upper.set_ylabel("DNL (LSB)")
+    upper.set_title(f"model at {corner}, code density of a slow ramp", fontsize=9)
+    upper.grid(alpha=0.3)
+    lower.plot(numpy.arange(1, 1024), found.inl, lw=0.7, color="C1")
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    lower.grid(alpha=0.3)
+    save(figure, out / "linearity.png")
+
+
 def timing(run, out):
     """Wake-up, calibration and conversion as the logic sequences them, with the lengths the logic bench measured."""
     values = figure_values(run, "logic")
@@ -141,6 +175,8 @@ def main(argv=None):
     radix_over_temperature(args.run, args.out)
     wakeup(args.run, args.out)
     timing(args.run, args.out)
+    spectrum_plot(args.run, args.out)
+    linearity_plot(args.run, args.out)
     return 0
 
 

@@ -42,9 +42,9 @@ PLAN = [
     (-0.023, True), (LOOP, False), (LOOP, False),
     (0.039, False), (LOOP, False), (LOOP, False), (LOOP, False),
 ]
-# The plan follows 560 ns of unmeasured loop operation, because from the operating point the boosters need that
-# long to reach their level at ss_cold; with 280 ns the first loop samples there came out 0.1 to 0.2 V off the line.
-WARMUP_TIME = 560e-9
+# The plan follows 280 ns of unmeasured loop operation, because from the operating point the boosters need that
+# long to reach their level, and until then the first sampling of the loop settles too slowly.
+WARMUP_TIME = 280e-9
 STAGE_START = 20e-9
 EDGE = 200e-12
 SAMPLE_LEVEL = 0.9

@@ -128,24 +128,26 @@ just over the 8 mV of over-range that the plan allows (listed), and its output c
 ## Tools
 
 The project needs ngspice 45 with OSDI and d_cosim (Icarus), Icarus Verilog, Verilator, Yosys with read_slang,
-KLayout with its Python module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the sign-off command of this machine. `signoff run` runs every bench at the
-corners of the locked limits file and judges each row, and for the drawn core also DRC, LVS and extraction. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending
-list.
+OpenROAD with the OpenROAD flow scripts (`FLOW_HOME`, platform ihp-sg13g2), KLayout with its Python module, the IHP
+SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command of
+this machine. `signoff run` runs every bench at the corners of the locked limits file and judges each row, and for
+the drawn core also DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the pending list.
 
 Set up, draw and extract the core, and run the converter on transistors, converting a slow ramp at tt (about 25
 minutes of one core):
 
     python3 -m pip install -r requirements.txt && make ramp-tt
 
-Run the tests that CI runs (unit tests of the measurement code, RTL lint, synthesis and the sequencer test):
+Run the tests that CI runs (unit tests of the measurement code, RTL lint and synthesis, the sequencer test and the
+reset test):
 
     make test
 
 `.ci/run` installs the Python packages, prints the pending list, runs `make test`, draws and extracts the core
-(`make layout extracted`), runs `signoff run` on both configurations whole, and prints the CPU time of every
-ngspice run.
+(`make layout extracted`), runs `signoff run` on both configurations whole, and prints the CPU time of every run.
+The datasheet's curves and table come from a whole run's folder (`python3 doc/plots.py build/signoff/gull_radix`
+and `python3 doc/characteristics.py build/signoff/gull_radix --run NAME > doc/characteristics.rst`).
 
 ## CPU time
 
@@ -179,11 +181,12 @@ one core in the closing run, over the 30 minutes that the plan allows it. Both m
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the top netlist `gull_radix.sp` with estimated wire loads |
 | layout/ | the klayout.db script that draws the MDAC core, and the one that draws its picture |
-| rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks: the loop harness, one deck per row bench, one per block, and the d_cosim wrapper of the logic |
-| gullradix/ | measurement code: waveform tables, the logic's log, stage fits, decoding, line fits, the reference solve, the merge of extracted fingers and the CPU table |
-| tests/ | unit tests of the measurement code, the sequencer test, their cases, and the planted faults |
+| rtl/ | the calibration logic in SystemVerilog: sequencer, fixed-point solve, encoder |
+| model/ | the real-number model of the loop and its conversion top |
+| flow/ | the OpenROAD flow configuration, constraints and timing script of the logic |
+| benches/ | ngspice decks: the loop harness, one deck per row bench, one per block, the model bench's block decks, the logic bench and the d_cosim wrapper of the logic |
+| gullradix/ | measurement code: waveform tables, the logic's log, stage fits, decoding, line fits, the reference solve, the replay of captures, spectrum and code density, the model, logic and flow benches, the merge of extracted fingers and the CPU table |
+| tests/ | unit tests, the RTL tests, their cases, and the planted faults |
 | signoff/ | the configurations, the copied limits files and the pending list |
 | crossings/ | the configuration of the crossing corners, outside CI |
-| doc/ | the design review table, the design notes, the crossings and the layout picture |
-
+| doc/ | the datasheet, the design review table, the design notes, the crossings, the curves and their generators |

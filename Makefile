@@ -91,3 +91,21 @@ build/extracted/mdac_core.merged.spice: build/layout/mdac_core.gds gullradix/mer
 
 clean:
 	rm -rf build
+
+# the logic through the kit's OpenROAD flow on its own, and the picture of its layout
+.PHONY: flow logic-png doc-figures
+flow:
+	flow/run.sh
+
+logic-png: doc/logic_layout.png
+
+LOGIC_GDS ?= build/flow/work/results/ihp-sg13g2/gull_radix/base/6_final.gds
+doc/logic_layout.png: layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$(LOGIC_GDS) -rd png=$@ -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# the datasheet's curves and table of characteristics from a whole run's folder, outside ci
+RUN ?= build/signoff/gull_radix
+RUN_NAME ?= a whole run of this revision
+doc-figures:
+	$(PYTHON) doc/plots.py $(RUN) --out doc
+	$(PYTHON) doc/characteristics.py $(RUN) --run "$(RUN_NAME)" > doc/characteristics.rst

@@ -150,3 +150,70 @@ the extracted layout. Noise in the model is an estimate from .noise of sampling 
 pseudo-random numbers, because transient simulation carries no noise.
 
 .. include:: characteristics.rst
+
+Calibration
+-----------
+
+The comparator's raw offset, before calibration, is what each pair's threshold search in the model bench finds:
+about 0.02 mV at tt and ss_hot and 0.16 mV at ff_hot without mismatch (the resolution of the search), and 0.7 to 5.6 mV over the eight mismatch samples at tt. The redundancy window of +-(2 - beta)/beta Vref, 31 mV at the design radix, absorbs it, and the radices
+are measured on the same decisions, so the offset needs no trim.
+
+The estimated thermal noise (.noise, sampling and amplifying, 55 to 66 for sampling and 95 to 115 for amplifying uV rms per step referred to the stage input)
+spreads the radix estimate by 0.053 to 0.065 at tt, ss_hot and ff_hot, and 0.049 to 0.054 over the mismatch samples, % (one sigma over 32 seeded calibrations of four repeats each), which the
+model's DNL carries. On the transistors, with no noise, the logic's fixed-point estimate differs from the radix of
+each stage's fitted transfer by 0.0003 to 0.0022 % over the corners, and from its own estimate on the noiseless model of
+the same run's stage fits by 0.0012 % at tt.
+
+In the closing run the routed logic drives its controls @DELAYMIN@ to @DELAYMAX@ ns after the falling clock edge
+(slow and fast libraries). The loop bench was run once at each corner with 0.68 ns and with 1.88 ns on every
+control, the range of the flow's first run on an earlier revision of the logic (``make delay-range``, outside CI,
+on this revision's circuits). Every run met the radix and agreement rows: radix errors 0.0004 to 0.0027 %,
+agreement 0.0007 to 0.0027 %, peak residue of the captures 352 mV against 410.
+
+.. figure:: radix_temperature.png
+   :width: 70%
+
+   Effective radices of the stage fits and the logic's estimates over temperature (loop bench, closing run).
+
+Curves
+------
+
+.. figure:: spectrum.png
+   :width: 70%
+
+   Output spectrum of the model at tt, 4096 points, -1 dBFS near 490 kHz.
+
+.. figure:: linearity.png
+   :width: 70%
+
+   DNL and INL of the model at tt from a slow ramp with 64 samples per code.
+
+.. figure:: wakeup.png
+   :width: 70%
+
+   Wake-up from a discharged power-down at ss_cold: bias lines (top) and the output common mode of both MDACs.
+
+Area
+----
+
+The drawn MDAC core measures 30,684 um2, and the loop holds two. The calibration logic takes @LOGICAREA@ um2 of
+standard cells (@LOGICCELLS@ cells) after the kit's OpenROAD flow; its solve and 13-term encoder dominate, and
+summing the weights as the decisions arrive would remove most of the encoder. The other analog blocks are not drawn
+yet.
+
+Limitations
+-----------
+
+Figures not met, and parts not finished, stand in ``signoff/pending`` with their reasons. At the closing run they
+are:
+
+- The model rows (ENOB, DNL, INL) have no figure at ss_cold: the model bench's stage deck fails there, with its
+  samples after the shorted-input start off the line. The transistor rows at ss_cold are met.
+- Amplify noise is 93 to 136 uV rms (estimate) against the plan's 60 uV; the model's ENOB and DNL include it.
+- The OTA's output offset reaches 8.9 mV at 3 sigma against 8 mV of over-range.
+- At ss_cold the output common mode at the end of amplify sits 8 mV higher while the loop runs free than once it
+  converts.
+- Amplify settling to 0.1 mV on the extracted core reaches 58.5 to 60.9 ns at the slow corners against the 60 ns
+  window; the radix absorbs linear incomplete settling.
+- ``en`` has no synchroniser: the host must launch it from the bit clock, as the flow's constraints assume.
+- The whole sign-off run exceeds the project's CPU budget, and the logic's flow its time budget.

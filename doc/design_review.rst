@@ -23,7 +23,7 @@ holds it is named.
      - In captures 3 and 4 the comparator latches mid at the first strobe, so stage A amplifies the shorted input
        with its Cs bottom plates shorted p to n (a differential dac of zero) and stage B starts near zero.
      - sequencer test (stage A at mid-scale in kinds 3 and 4); loop bench, peak residue of the captures 351 mV
-       against 410 mV at every corner; radix rows open until the solve is built
+       against 410 mV at every corner; radix_a and radix_b, the logic's estimate 0.0003 to 0.0022 % in the closing run
    * - R2
      - Mid-rail transmission gates at ss, -40 C, 1.08 V do not conduct (NMOS Vth 0.55 V plus body effect against
        0.54 V of drive).
@@ -73,12 +73,13 @@ holds it is named.
        0.5 LSB.
      - serious
      - Each sequence is captured up to four times (repeat input, default 4) and the decision differences are summed.
-     - sequencer test (two passes); dnl, radix_spread and cal_cycles pending until the model and solve exist
+     - logic bench (every repeat count); model bench (dnl 0.34 to 0.40 LSB, dnl_mismatch 0.28 to 0.45 LSB, radix
+       spread 0.049 to 0.065 % with four repeats); cal_cycles 497 of 560
    * - D6
      - model_agreement at tt with the model's noise on scatters by 0.05 to 0.1 %.
      - serious
      - The agreement run uses the noiseless model, as the transistors are noiseless.
-     - not built yet (gull_radix:spec:model_agreement)
+     - loop bench, agreement with the noiseless model on that run's stage fits 0.0012 % at tt
    * - D7
      - At ss_hot, 1.08 V the output stack's Vdsat grows to 0.18 to 0.26 V, so the swing shrinks below +-0.2 V and the
        gain depends on the residue.
@@ -91,7 +92,8 @@ holds it is named.
      - serious if built
      - Captures of 20 cycles, each launched on a phase 2 cycle so that its cycle 0 is phase 1; a frame that finds
        phase 2 in its cycle 0 is dropped and relaunched.
-     - sequencer test (a frame starting on phase 2 fails it)
+     - sequencer test (a frame starting on phase 2 fails it); logic bench, capture and conversion requested on
+       phase 2
    * - D9
      - The sampling MDAC's bottom plates still hold the last dac level, so the amplifying OTA starts from a state that
        depends on the previous residue.
@@ -102,7 +104,8 @@ holds it is named.
      - w0 = 1 does not fit Q0.24, e reaches +-4.3, and the all-ones sum wraps to code 2.
      - minor
      - Weights Q1.23, accumulators signed with 3 integer bits, encoder saturation.
-     - not built yet (the solve and encoder, gull_radix:spec:logic_failures)
+     - logic bench (inputs beyond full scale give 0 and 1023 with no wrap; logic_failures 0); planted sign error
+       in the Newton step fails it
    * - S1
      - The ENOB and INL rows use a straight-line stage model, so OTA gain compression near full output (about 1 LSB
        at the ends at ss_hot) is never counted.
@@ -110,7 +113,8 @@ holds it is named.
      - The model must take each stage's measured transfer per decision, including the fit residual, at every corner
        and sample; the straight-line fit serves the radix rows only. The loop benches print the largest fit
        residual of each stage, and convert shows the curvature (stage A up to 164 uV at ss_cold).
-     - model not built yet (model, gull_radix:spec:enob, gull_radix:spec:inl)
+     - model bench: each stage's transfer per decision as c0 + c1 x + c3 x^3, measured at every corner and sample
+       (fit residuals 2 to 95 uV); enob 9.47 to 9.52 bit, inl 0.43 to 0.46 LSB
    * - S2
      - Shorting the bottom plates in the gap leaves the old sample on the floating top plates, so the next sample
        carries history that no radix absorbs.
@@ -126,8 +130,9 @@ holds it is named.
      - The logic launches every control and samples dec and ph on the falling clock edge; the phases turn over on the
        rising edge; the comparator latches force, force value and mid at its strobe.
      - sequencer test (it caught sel_ext released in the middle of cycle 0); loop benches with the logic in
-       d_cosim; the flow's port constraints and a loop run over the routed logic's delay range are not built yet
-       (flow, loop_delay_range)
+       d_cosim; flow (port constraints against the falling edge at 28 MHz, setup slack @SETUP@ ns, hold
+       @HOLD@ ns); loop bench over the routed delay range, 0.68 to 1.88 ns, at every corner, outside CI (radix
+       errors 0.0004 to 0.0027 %)
    * - S4
      - The power-down bench counts the supply only, while off switches to the references, vcm and the inputs leak
        from those sources at ff_hot.
@@ -167,8 +172,8 @@ Nothing was simulated for the review itself. Each case was then repaired and cov
      - The stability bench prints the .noise breakdown by device group, thermal and flicker apart, from 1 kHz to
        2 GHz (an estimate). Longer fold-node sinks lowered the amplify noise to 93 to 136 uV. The boosters dominate,
        and the budget needs about 2.3 times the capacitance and gm, over the 1 mW row, so the figure is listed.
-     - stability bench (noise and its breakdown at every corner); model ENOB, DNL and the radix spread, not built
-       yet (model, ota_noise)
+     - stability bench (noise and its breakdown at every corner); model bench with the noise estimates (enob
+       9.47 to 9.52 bit, dnl 0.34 to 0.40 LSB, radix spread 0.049 to 0.065 %); ota_noise listed
    * - F3
      - The booster's release NMOS sees about 1.85 V of Vds at ff_hot, and the boost falls while the gate is high,
        forward-biasing the pass PMOS's drain by about 1.2 V every phase.

@@ -208,6 +208,33 @@ Icarus and the model's parameter reader
    Icarus 13 accepts neither a case statement on strings nor ``string.getc``, and its first reader of the parameter
    file stopped on every line. Names are now compared with ``==`` one by one.
 
+Flow run time
+   The logic maps to about 23,700 cells (261,600 um2 of cells) in the kit's flow, the solve about 16,400 and the
+   13-term encoder about 5,300 of 22,300 generic gates. Detailed routing took 85 of the first run's 107 minutes on
+   two threads, from 7,071 violations in its first iteration to none in its fifth. The flow now takes every core it
+   is given. An encoder that adds one weight per bit cycle, and a smaller solve, are the way to a short flow.
+
+Model bench
+-----------
+
+First loop samples after the start at ss_cold
+   The stage deck's samples of the loop that follow the shorted-input start at mid-scale landed 0.14 and 0.36 V
+   below the line at ss_cold (model, closing run), so stage A's fit for decision +1 came out with a gain of 1.16,
+   the model's calibration followed it and the slow ramp never reached code 1023. The same circuits at ss_cold
+   convert within 0.37 LSB and calibrate within 0.0022 % on transistors, which points at the deck. A warm-up of
+   560 ns instead of 280 ns removed one of the two bad samples; moving the start to 23 mV, so that stage B's next
+   decision has overdrive, stopped the deck on 'timestep too small' at 1.3 us. The deck lets stage B decide
+   freely on the few mV that the start leaves, where the logic's captures force that decision, and forcing it is
+   the next attempt. The model rows at ss_cold stay open.
+
+Whole-loop stage deck
+   Decisions fed to the dacs from the bench drove residues out of range within about three steps, once stage
+   offsets of 10 mV and comparator offsets of 12 mV were allowed for, so the stage deck runs the whole loop with
+   its own comparator and the bench in place of the logic. It costs 8 to 9 s of CPU a bit cycle, and five points
+   for each decision of both stages take 32 cycles at each clock rate: 557 to 689 s a corner run and 314 to 401 s a
+   mismatch sample, which leave out the 28 MHz deck (closing run). trtol = 20 moved residues by up to 290 uV and
+   reltol = 3e-4 stopped the run, so the tolerances stay.
+
 Layout
 ------
 
@@ -327,3 +354,14 @@ Truncation tolerance
    fitted radix of stage B by 0.0054 % and doubled the fit residuals (8.7 to 19 uV). That is over the 0.005 % that
    the plan allows between a tolerance and its half, so reltol stays at 1e-4 and trtol at 7. Of the 785 s, 720 s
    are device evaluation (matrix load), and factoring takes 64 s, so a faster solver would gain little.
+
+Sparse solver of the loop decks
+   The loop decks ran on ngspice's default sparse solver. With KLU the same 1 us of the loop bench at tt took 104 s
+   of analysis time instead of 118 s, with exactly the same 13,700 iterations and 3,196 time points, so the loop
+   harness and the late-decision bench now use KLU. The benches with .noise keep the default solver.
+
+Analysis time is elapsed time
+   ngspice's 'Total analysis time' in this build is elapsed time: one stage deck read 294 s alone and 941 s with
+   the machine loaded. The CPU table of a whole run prints it for every deck, so it reads high when many runs share
+   the machine, which may explain the quarter by which two whole runs on the same netlists differed. The command
+   benches print their own cpu_s, the CPU time of their child processes.

@@ -11,8 +11,9 @@ work="$(mkdir -p "${1:-$default_work}" && cd "${1:-$default_work}" && pwd)"
 
 export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 export WORK_HOME="$work"
-# detailed routing takes most of the time and scales with threads, so the flow takes every core it is given
-export NUM_CORES="$(nproc)"
+# Detailed routing takes most of the time and scales with threads. signoff sets OMP_NUM_THREADS=1 for its runs,
+# which nproc follows, so the flow counts the machine's cores itself.
+export NUM_CORES="$(getconf _NPROCESSORS_ONLN)"
 export OPENROAD_EXE="$(command -v openroad)"
 export OPENSTA_EXE="$(command -v sta)"
 export YOSYS_EXE="$(command -v yosys)"
@@ -44,7 +45,7 @@ for corner in slow fast; do
     esac
     FLOW_CORNER=$corner FLOW_LIBERTY="$liberty" FLOW_RESULTS="$results" FLOW_FIGURES="$work/figures.$corner.txt" \
         GULL_RADIX_SDC="$flow_dir/gull_radix.sdc" \
-        "$OPENROAD_EXE" -no_init -threads 2 -exit "$flow_dir/timing.tcl" > "$work/timing.$corner.log" 2>&1 || {
+        "$OPENROAD_EXE" -no_init -threads "$NUM_CORES" -exit "$flow_dir/timing.tcl" > "$work/timing.$corner.log" 2>&1 || {
         tail -n 20 "$work/timing.$corner.log" >&2
         echo "flow: timing at the $corner corner failed" >&2
         exit 1

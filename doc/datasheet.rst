@@ -164,7 +164,7 @@ model's DNL carries. On the transistors, with no noise, the logic's fixed-point 
 each stage's fitted transfer by 0.0003 to 0.0022 % over the corners, and from its own estimate on the noiseless model of
 the same run's stage fits by 0.0012 % at tt.
 
-In the closing run the routed logic drives its controls @DELAYMIN@ to @DELAYMAX@ ns after the falling clock edge
+In a run of the flow by itself on this revision's logic, the routed logic drives its controls 0.69 to 1.90 ns after the falling clock edge
 (slow and fast libraries). The loop bench was run once at each corner with 0.68 ns and with 1.88 ns on every
 control, the range of the flow's first run on an earlier revision of the logic (``make delay-range``, outside CI,
 on this revision's circuits). Every run met the radix and agreement rows: radix errors 0.0004 to 0.0027 %,
@@ -196,8 +196,8 @@ Curves
 Area
 ----
 
-The drawn MDAC core measures 30,684 um2, and the loop holds two. The calibration logic takes @LOGICAREA@ um2 of
-standard cells (@LOGICCELLS@ cells) after the kit's OpenROAD flow; its solve and 13-term encoder dominate, and
+The drawn MDAC core measures 30,684 um2, and the loop holds two. The calibration logic takes 261,606 um2 of
+standard cells (23,734 cells) after the kit's OpenROAD flow; its solve and 13-term encoder dominate, and
 summing the weights as the decisions arrive would remove most of the encoder. The other analog blocks are not drawn
 yet.
 

@@ -130,8 +130,8 @@ holds it is named.
      - The logic launches every control and samples dec and ph on the falling clock edge; the phases turn over on the
        rising edge; the comparator latches force, force value and mid at its strobe.
      - sequencer test (it caught sel_ext released in the middle of cycle 0); loop benches with the logic in
-       d_cosim; flow (port constraints against the falling edge at 28 MHz, setup slack @SETUP@ ns, hold
-       @HOLD@ ns); loop bench over the routed delay range, 0.68 to 1.88 ns, at every corner, outside CI (radix
+       d_cosim; flow (port constraints against the falling edge at 28 MHz, setup slack 3.40 ns, hold
+       0.093 ns); loop bench over the routed delay range, 0.68 to 1.88 ns, at every corner, outside CI (radix
        errors 0.0004 to 0.0027 %)
    * - S4
      - The power-down bench counts the supply only, while off switches to the references, vcm and the inputs leak

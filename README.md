@@ -65,9 +65,9 @@ same corner or mismatch sample, with noise from the .noise estimates. The corner
 | first code after wake-up, 14 MHz | 45 us | 36.7 | | | | logic |
 | failed checks of the logic bench | 0 | 0 | | | | logic |
 | unknown outputs after reset | 0 | 0 | | | | logic |
-| setup slack, slow and fast libraries, 5 % derate, 28 MHz | 0 ns min | @SETUP@ | | | | flow |
-| hold slack, same | 0 ns min | @HOLD@ | | | | flow |
-| routing, antenna and timing-check violations | 0 | @VIOL@ | | | | flow |
+| setup slack, slow and fast libraries, 5 % derate, 28 MHz | 0 ns min | 3.40 | | | | flow |
+| hold slack, same | 0 ns min | 0.093 | | | | flow |
+| routing, antenna and timing-check violations | 0 | 0 | | | | flow |
 
 The project's own rows, in the same run:
 
@@ -85,9 +85,11 @@ A's fitted transfer for decision +1 and the model's calibration. The same circui
 0.37 LSB and calibrate within 0.0022 % on transistors (convert and loop benches), so the fault is taken to lie in the
 deck, which lets stage B decide freely where the logic forces that decision.
 
-The planted faults are caught in the same run: a bias without its start-up device fails bias_startup, a unit
-capacitor moved from Cs to Cf in the layout script fails LVS, a Cs array of 7 units over 6 fails the radix-window
-row, and a sign error in the Newton step fails logic_failures. The drawn core passes the kit's DRC deck and LVS, and
+A unit capacitor moved from Cs to Cf in the layout script fails LVS in the closing run. The other planted faults run
+after the flow there, which had not finished when this was written: a bias without its start-up device failed
+bias_startup in the previous closing run, and a Cs array of 7 units over 6 (radix 2.17, which fails the radix-window
+row) and a sign error in the Newton step (194 failed checks of the logic bench) were each shown once on a copy of
+the tree. The drawn core passes the kit's DRC deck and LVS, and
 its area is 30,684 um2 (191.4 by 160.3 um).
 
 The rows that are not met, and the figures of the plan that are missed, stand with their reasons in

@@ -59,7 +59,7 @@ def table(folder):
         reader = analysis_seconds if log.name == "run.log" else command_seconds
         runs[(bench, log.parent.name)] = reader(log)
     if not runs:
-        raise CpuError(f"{folder}: no run.log under spec/")
+        raise CpuError(f"{folder}: no run.log or command.log under spec/")
     return runs
 
 

@@ -116,11 +116,6 @@ def settling(record):
     return worst, step
 
 
-def captured_bits(captures):
-    """(kind, decisions as 0 and 1) of each capture, in the order the logic made them."""
-    return [(capture.kind, list(capture.bits)) for capture in captures]
-
-
 def cpu_rate(folder, simulated):
     """CPU seconds per microsecond of transient, from the analysis time that ngspice's rusage wrote to run.log."""
     return cpu.analysis_seconds(folder / "run.log") / (simulated * 1e6)
@@ -183,7 +178,7 @@ def main(argv=None):
         figures["captures"] = len(captured)
 
         # the logic's own q1.23 solve of the same captures, replayed in icarus after the transient
-        logic_a, logic_b = replay.radices(captured_bits(record.log.captures), folder / "replay")
+        logic_a, logic_b = replay.radices(record.log.captures, folder / "replay")
         figures["radix_a"] = logic_a
         figures["radix_b"] = logic_b
         figures["radix_error_a_pct"] = abs(logic_a / beta_a - 1) * 100

@@ -1,7 +1,8 @@
 """CPU seconds of every run of a sign-off run folder, by bench and corner.
 
 A deck's run.log holds ngspice's analysis time, which this build measures as elapsed time, so it reads high on a
-busy machine. A command bench (model, logic, flow) prints its own cpu_s, the CPU time of its child processes.
+busy machine. A command bench (model, logic, flow) prints its own cpu_s, the CPU time of its child processes. The
+flow is place and route, not simulation, so its time is totalled apart.
 """
 
 import argparse
@@ -11,6 +12,7 @@ import sys
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.MULTILINE)
 COMMAND = re.compile(r"^cpu_s = (\S+)", re.MULTILINE)
+NOT_SIMULATION = {"flow"}
 
 
 class CpuError(ValueError):
@@ -47,32 +49,59 @@ def command_seconds(log):
         raise CpuError(f"{log}: unreadable cpu_s {found[0]!r}") from None
 
 
-def table(folder):
-    """{(bench, corner or sample): seconds} for every run.log in a spec/BENCH/CORNER folder below folder; the runs
-    of a planted fault carry the fault's folder in front of the bench's name."""
-    runs = {}
+def logs(folder):
+    """((bench, corner or sample), log) for every run.log and command.log in a spec/BENCH/CORNER folder below
+    folder; the runs of a planted fault carry the fault's folder in front of the bench's name."""
     folder = pathlib.Path(folder)
-    logs = sorted(folder.glob("**/spec/*/*/run.log")) + sorted(folder.glob("**/spec/*/*/command.log"))
-    for log in logs:
+    found = sorted(folder.glob("**/spec/*/*/run.log")) + sorted(folder.glob("**/spec/*/*/command.log"))
+    if not found:
+        raise CpuError(f"{folder}: no run.log or command.log under spec/")
+    for log in found:
         owner = log.parent.parent.parent.parent.relative_to(folder).as_posix()
         bench = log.parent.parent.name if owner == "." else f"{owner}/{log.parent.parent.name}"
-        reader = analysis_seconds if log.name == "run.log" else command_seconds
-        runs[(bench, log.parent.name)] = reader(log)
-    if not runs:
-        raise CpuError(f"{folder}: no run.log or command.log under spec/")
-    return runs
+        yield (bench, log.parent.name), log
+
+
+def read(log):
+    return analysis_seconds(log) if log.name == "run.log" else command_seconds(log)
+
+
+def table(folder):
+    """{(bench, corner or sample): seconds}; any run without a readable figure fails."""
+    return {key: read(log) for key, log in logs(folder)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folders", nargs="+")
     args = parser.parse_args(argv)
-    total = 0.0
+    simulation, placement, missing = 0.0, 0.0, []
     for folder in args.folders:
-        for (bench, corner), seconds in table(folder).items():
-            print(f"{pathlib.Path(folder).name}: {bench} {corner} {seconds:.0f} s")
-            total += seconds
-    print(f"total: {total:.0f} s, {total / 3600:.2f} core-hours")
+        name = pathlib.Path(folder).name
+        try:
+            runs = list(logs(folder))
+        except CpuError as error:
+            missing.append(str(error))
+            continue
+        for (bench, corner), log in runs:
+            try:
+                seconds = read(log)
+            except CpuError as error:
+                print(f"{name}: {bench} {corner} no figure")
+                missing.append(str(error))
+                continue
+            print(f"{name}: {bench} {corner} {seconds:.0f} s")
+            if bench.split("/")[-1] in NOT_SIMULATION:
+                placement += seconds
+            else:
+                simulation += seconds
+    print(f"simulation: {simulation:.0f} s, {simulation / 3600:.2f} core-hours")
+    print(f"flow: {placement:.0f} s, {placement / 3600:.2f} core-hours")
+    for reason in missing:
+        print(f"no cpu figure: {reason}")
+    if missing:
+        print(f"the totals leave out {len(missing)} run(s) without a figure")
+        return 1
     return 0
 
 

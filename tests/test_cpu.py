@@ -28,7 +28,30 @@ class Cpu(unittest.TestCase):
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
             cpu.main([str(self.folder)])
-        self.assertIn("total: 1442 s, 0.40 core-hours", printed.getvalue())
+        self.assertIn("simulation: 1442 s, 0.40 core-hours", printed.getvalue())
+
+    def test_flow_is_totalled_apart(self):
+        for bench, seconds in (("flow", 900), ("model", 300)):
+            folder = self.folder / "spec" / bench / "tt"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(f"cpu_s = {seconds}\n")
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            self.assertEqual(cpu.main([str(self.folder)]), 0)
+        self.assertIn("simulation: 300 s", printed.getvalue())
+        self.assertIn("flow: 900 s", printed.getvalue())
+
+    def test_missing_figure_is_listed_and_fails(self):
+        run_log(self.folder / "spec" / "convert" / "tt", "Total analysis time (seconds) = 100\n")
+        folder = self.folder / "spec" / "model" / "ss_cold"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("model bench failed\n")
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            self.assertEqual(cpu.main([str(self.folder)]), 1)
+        self.assertIn("convert tt 100 s", printed.getvalue())
+        self.assertIn("model ss_cold no figure", printed.getvalue())
+        self.assertIn("no cpu figure:", printed.getvalue())
 
     def test_command_bench_cpu(self):
         folder = self.folder / "spec" / "model" / "tt_sample_3"

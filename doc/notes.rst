@@ -218,22 +218,31 @@ Model bench
 -----------
 
 First loop samples after the start at ss_cold
-   The stage deck's samples of the loop that follow the shorted-input start at mid-scale landed 0.14 and 0.36 V
-   below the line at ss_cold (model, closing run), so stage A's fit for decision +1 came out with a gain of 1.16,
-   the model's calibration followed it and the slow ramp never reached code 1023. The same circuits at ss_cold
-   convert within 0.37 LSB and calibrate within 0.0022 % on transistors, which points at the deck. A warm-up of
-   560 ns instead of 280 ns removed one of the two bad samples; moving the start to 23 mV, so that stage B's next
-   decision has overdrive, stopped the deck on 'timestep too small' at 1.3 us. The deck lets stage B decide
-   freely on the few mV that the start leaves, where the logic's captures force that decision, and forcing it is
-   the next attempt. The model rows at ss_cold stay open.
+   The stage deck's loop samples after the shorted-input start landed 0.14 and 0.36 V off the line at ss_cold
+   (model bench, closing run of c19132f), so stage A's fit for decision +1 had a gain of 1.16 and the model's slow
+   ramp never reached code 1023. A 560 ns warm-up and a start at 23 mV did not mend it. The deck powered the switch
+   blocks up for its operating point, where the top-plate switches are open, so the top plates floated at 0.62 V.
+   The first sampling phases pulled vcmi from 0.23 V to 0.59 V, and vcmi falls only through its 7 uA sink, in about
+   1 us. With 0.6 to 0.9 V on the top plates the PMOS input pairs at 1.08 V and -40 C had no tail headroom, so both
+   stages settled slowly and with the wrong gain. The switch blocks now share the power-down line of the clock
+   generator and the comparator and start from power-down with the top plates tied low, as after a wake-up. vcmi
+   then settles within 250 ns and the first amplify phase lands within 0.1 mV of the nominal line. Stage B's
+   decision after every mid-scale start is forced as in the logic's captures, and the bench fails if dec differs
+   from it. ENOB 9.58 bit, DNL 0.34 LSB and INL 0.47 LSB at ss_cold (model bench run by itself).
 
 Whole-loop stage deck
    Decisions fed to the dacs from the bench drove residues out of range within about three steps, once stage
    offsets of 10 mV and comparator offsets of 12 mV were allowed for, so the stage deck runs the whole loop with
-   its own comparator and the bench in place of the logic. It costs 8 to 9 s of CPU a bit cycle, and five points
-   for each decision of both stages take 32 cycles at each clock rate: 557 to 689 s a corner run and 314 to 401 s a
-   mismatch sample, which leave out the 28 MHz deck (closing run). trtol = 20 moved residues by up to 290 uV and
-   reltol = 3e-4 stopped the run, so the tolerances stay.
+   its own comparator and the bench in place of the logic, at about 8.5 s of CPU a bit cycle. Since the switch
+   blocks start from power-down, one pair of warm-up cycles is enough at both clock rates. The plan uses two
+   mid-scale starts with forced decisions and starts at +-0.395 V, close to the loop's fixed points, whose first
+   steps stay predictable, and gives every decision five points in 15 pairs with 8 mV of stage offset, 12 mV of
+   comparator offset and 0.3 % of gain error. The deck runs 32 bit cycles at both rates instead of 36 and 40
+   (575 s a corner run at tt against 689 s). KLU saved nothing on this deck, and a 5 ns print step saved 6 % but
+   moved residues by 0.5 mV. trtol = 20 moved residues by up to 290 uV and reltol = 3e-4 stopped the run, so the
+   tolerances stay. Five points for each of four decisions and two at mid-scale need at least 24 amplify cycles,
+   about 200 s a deck, so the 16 decks of four corners and eight samples need about 0.9 core-hours at this cost of
+   a bit cycle, over the 0.5 that the plan gives the bench.
 
 Layout
 ------

@@ -26,25 +26,26 @@ AMPLITUDE = FULL_SCALE / 2 * 10 ** (-1 / 20)
 RAMP_END = 0.41
 RAMP_SAMPLES = math.ceil(64 * CODES * 2 * RAMP_END / FULL_SCALE)
 CALIBRATIONS = 32
-# the plan gives every decision five or more points; a fit needs four, to leave a residual
-LEAST_PER_DECISION = 4
+# five points for three terms leave a residual
+LEAST_PER_DECISION = 5
 
 # stage plan, one entry per pair of bit cycles: what stage a samples in phase 1 (the shorted input, a level in
-# volts or stage b's residue) and whether its decision is mid-scale. The comparator makes every other decision.
-# Each start is followed by two or three steps of the loop, whose inputs the nominal transfer predicts well enough
-# that every decision of both stages gets five or more points, also with 10 mV of stage offset and 12 mV of
-# comparator offset; the starts at +-0.385 V reach the ends of the range.
+# volts or stage b's residue), whether its decision is mid-scale, and the decision forced on stage b at the end of
+# the pair after a mid-scale start, as the logic's captures do. Each start is followed by two steps of the loop,
+# which the nominal transfer predicts well enough that every decision of both stages gets five or more points,
+# also with 8 mV of stage offset, 12 mV of comparator offset and 0.3 % of gain and step error; the starts at
+# +-0.395 V reach the ends of the range.
 LOOP = "loop"
 PLAN = [
-    ("zero", True), (LOOP, False), (LOOP, False),
-    (0.385, False), (LOOP, False), (LOOP, False),
-    (-0.385, False), (LOOP, False), (LOOP, False),
-    (-0.023, True), (LOOP, False), (LOOP, False),
-    (0.039, False), (LOOP, False), (LOOP, False), (LOOP, False),
+    ("zero", True, 1), (LOOP, False, None), (LOOP, False, None),
+    (0.2, True, 1), (LOOP, False, None), (LOOP, False, None),
+    (0.395, False, None), (LOOP, False, None), (LOOP, False, None),
+    (-0.395, False, None), (LOOP, False, None), (LOOP, False, None),
+    (0.1, False, None), (LOOP, False, None), (LOOP, False, None),
 ]
-# The plan follows 280 ns of unmeasured loop operation, because from the operating point the boosters need that
-# long to reach their level, and until then the first sampling of the loop settles too slowly.
-WARMUP_TIME = 280e-9
+# The switch blocks start from power-down, so one pair of cycles lets the boosters reach their level before the
+# first measured sample.
+WARMUP = [(0.2, False, None)]
 STAGE_START = 20e-9
 EDGE = 200e-12
 SAMPLE_LEVEL = 0.9
@@ -96,18 +97,22 @@ def children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_spice(folder, name, text):
-    """Runs one deck in folder; returns its CPU seconds. Any error line fails the bench."""
+def run_spice(folder, name, text, spent):
+    """Runs one deck in folder and adds its CPU seconds to spent["spice"], also when it fails. Any error line fails
+    the bench."""
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     start = children_seconds()
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                  stderr=subprocess.STDOUT)
+    finally:
+        spent["spice"] += children_seconds() - start
     lines = log.read_text(errors="replace").splitlines()
     errors = [line for line in lines if line.lstrip().lower().startswith("error")]
     if done.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice exit {done.returncode}: {'; '.join(errors[:3])}")
-    return children_seconds() - start
 
 
 def echoed(folder, name, keys):
@@ -156,24 +161,24 @@ def logic_pwl(changes):
     return " ".join(points)
 
 
-def warmup(bit_period):
-    return [(0.2, False)] + [(LOOP, False)] * (math.ceil(WARMUP_TIME / (2 * bit_period) - 1e-9) - 1)
-
-
 def stage_deck(bit_period):
     """The loop with the bench in place of the logic, running the plan once from the stages' operating point."""
-    schedule = warmup(bit_period) + PLAN
+    schedule = WARMUP + PLAN
     cycle = lambda index: STAGE_START + index * bit_period
     falling = lambda index: cycle(index) + bit_period / 2
-    select, short, mid, level = [], [], [], []
+    select, short, mid, force, value, level = [], [], [], [], [], []
     first_level = 0.0
-    for period, (source, at_mid) in enumerate(schedule):
+    for period, (source, at_mid, forced) in enumerate(schedule):
         # the logic selects the input from the falling edge before a frame's first cycle to the one after it
         launch = falling(2 * period - 1) if period else 0.0
         select.append((launch, source != LOOP))
         short.append((launch, source == "zero"))
         mid.append((falling(2 * period), at_mid))
         mid.append((falling(2 * period + 1), False))
+        force.append((falling(2 * period + 1), forced is not None))
+        force.append((falling(2 * period + 2), False))
+        value.append((falling(2 * period + 1), forced == 1))
+        value.append((falling(2 * period + 2), False))
         if isinstance(source, float):
             if period == 0:
                 first_level = source
@@ -193,6 +198,8 @@ vclockpd clockpdsource 0 pwl(0 {{vdd}} {STAGE_START - 10e-9:.6g} {{vdd}} {STAGE_
 vselect selectsource 0 pwl({logic_pwl(select)})
 vzero zerosource 0 pwl({logic_pwl(short)})
 vmid midsource 0 pwl({logic_pwl(mid)})
+vforce forcesource 0 pwl({logic_pwl(force)})
+vvalue valuesource 0 pwl({logic_pwl(value)})
 
 .control
 tran 2n {stop:.6g}
@@ -205,6 +212,19 @@ wrdata stage.txt a_bottom b_bottom v(p1e) v(p2e) v(p1) v(p2) v(stra) v(strb) v(d
 .endc"""
 
 
+def check_forced(schedule, b_decisions):
+    """Stage b's decisions, {period: +1 or -1} for the periods whose b decision was read, against those that the
+    schedule forced at the end of the period before."""
+    for period, (_, _, forced) in enumerate(schedule):
+        if forced is None:
+            continue
+        if period + 1 not in b_decisions:
+            raise BenchError(f"no decision of stage b was read after the forced one of pair {period}")
+        if b_decisions[period + 1] != forced:
+            raise BenchError(f"stage b decided {b_decisions[period + 1]:+d} where {forced:+d} was forced "
+                             f"(pair {period})")
+
+
 def stage_points(table, bit_period):
     """(points of a, points of b, strobe-to-phase window): points are (input, decision, residue) in volts, with
     decision +1, -1, or 0 for mid-scale. Each input is read on the sampling mdac's Cs bottom plates as its top
@@ -215,8 +235,8 @@ def stage_points(table, bit_period):
     a_edges = waves.crossings(time, table["v(p1e)"], SAMPLE_LEVEL * top, "fall")
     b_edges = waves.crossings(time, table["v(p2e)"], SAMPLE_LEVEL * top, "fall")
     # the top plates open just after the rising clock edge that ends each cycle
-    skipped = len(warmup(bit_period))
-    schedule = warmup(bit_period) + PLAN
+    skipped = len(WARMUP)
+    schedule = WARMUP + PLAN
     count = len(schedule)
     a_times = [waves.nearest_after(a_edges, STAGE_START + (2 * period + 1) * bit_period - 1e-9, within=6e-9)
                for period in range(count)]
@@ -225,17 +245,19 @@ def stage_points(table, bit_period):
     a_inputs = waves.sample(time, table["a_bottom"], a_times)
     b_inputs = waves.sample(time, table["b_bottom"], b_times)
     dec = table["v(dec)"]
-    a_points, b_points = [], []
-    for period, (source, at_mid) in enumerate(schedule):
+    a_points, b_points, b_decisions = [], [], {}
+    for period, (source, at_mid, _) in enumerate(schedule):
+        if period:
+            read = STAGE_START + (2 * period + 0.5) * bit_period
+            b_decisions[period] = 1 if waves.sample(time, dec, read)[0] > half else -1
         if period < skipped:
             continue
         read = STAGE_START + (2 * period + 1.5) * bit_period
         decision = 0 if at_mid else (1 if waves.sample(time, dec, read)[0] > half else -1)
         a_points.append((float(a_inputs[period]), decision, float(b_inputs[period])))
         if source == LOOP and period:
-            read = STAGE_START + (2 * period + 0.5) * bit_period
-            decision = 1 if waves.sample(time, dec, read)[0] > half else -1
-            b_points.append((float(b_inputs[period - 1]), decision, float(a_inputs[period])))
+            b_points.append((float(b_inputs[period - 1]), b_decisions[period], float(a_inputs[period])))
+    check_forced(schedule, b_decisions)
 
     windows = []
     for strobe, phase in (("v(stra)", "v(p2)"), ("v(strb)", "v(p1)")):
@@ -434,36 +456,26 @@ def sine_arguments(parameter_file, clock_mhz, seed):
 
 # bench
 
-def transfer(folder, name, bit_period):
-    seconds = run_spice(folder, name, deck(f"gull-radix model bench: stage transfers at {1e-6 / bit_period:.0f} MHz",
-                                           stage_deck(bit_period)))
+def transfer(folder, name, bit_period, spent):
+    run_spice(folder, name, deck(f"gull-radix model bench: stage transfers at {1e-6 / bit_period:.0f} MHz",
+                                 stage_deck(bit_period)), spent)
     table = waves.read_table(folder / "stage.txt")
     (folder / "stage.txt").rename(folder / f"{name}.txt")
     a_points, b_points, window = stage_points(table, bit_period)
-    return stage_fits(a_points, b_points), window, a_points + b_points, seconds
+    return stage_fits(a_points, b_points), window, a_points + b_points
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    folder = pathlib.Path(args.folder).resolve()
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    sample = os.environ.get("SIGNOFF_SEED", "")
-    spiceinit(folder)
-    spice_seconds = 0.0
+def measure(folder, corner, sample, spent):
+    """The block decks, then the model; returns the figures. spent["spice"] collects ngspice's CPU seconds."""
     figures = {}
 
     # block decks
-    fits, window, points, seconds = transfer(folder, "stage_14mhz", 1 / 14e6)
-    spice_seconds += seconds
-    seconds = run_spice(folder, "comparator", deck("gull-radix model bench: comparator thresholds and decision times",
-                                                   comparator_deck()))
-    spice_seconds += seconds
+    fits, window, points = transfer(folder, "stage_14mhz", 1 / 14e6, spent)
+    run_spice(folder, "comparator", deck("gull-radix model bench: comparator thresholds and decision times",
+                                         comparator_deck()), spent)
     comparator = comparator_figures(waves.read_table(folder / "comparator.txt"))
-    seconds = run_spice(folder, "noise", deck("gull-radix model bench: noise of sampling and amplifying, swing",
-                                              f".include {DECKS / 'noise.sp'}"))
-    spice_seconds += seconds
+    run_spice(folder, "noise", deck("gull-radix model bench: noise of sampling and amplifying, swing",
+                                    f".include {DECKS / 'noise.sp'}"), spent)
     noise = echoed(folder, "noise", ["noise_sample_uv", "noise_amplify_uv", "swing_high_mv", "swing_low_mv"])
     swing = min(noise["swing_high_mv"], noise["swing_low_mv"]) * 1e-3
     noise_sample, noise_amplify = noise["noise_sample_uv"] * 1e-6, noise["noise_amplify_uv"] * 1e-6
@@ -474,8 +486,7 @@ def main(argv=None):
     # the 2 MS/s row is a stretch row judged at the corners, so mismatch samples leave its stage deck out
     fits_2x = None
     if not sample:
-        fits_2x, _, _, seconds = transfer(folder, "stage_28mhz", 1 / 28e6)
-        spice_seconds += seconds
+        fits_2x, _, _ = transfer(folder, "stage_28mhz", 1 / 28e6, spent)
         write_parameters(folder / "model_28mhz.params",
                          parameters(fits_2x, swing, comparator, window, noise_sample, noise_amplify),
                          note + ", 28 MHz bit clock")
@@ -525,8 +536,24 @@ def main(argv=None):
             figures[f"fit_c3_{key}{label}"] = fit.c3
         figures[f"fit_points_min{label}"] = min(fit.points for key, fit in stage_fits_.items() if key != "a_m")
     figures["peak_residue_mv"] = max(abs(point[2]) for point in points) * 1e3
-    figures["spice_cpu_s"] = spice_seconds
-    figures["cpu_s"] = children_seconds()
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder).resolve()
+    spent = {"spice": 0.0}
+    spiceinit(folder)
+
+    # cpu figures are printed also when the bench fails, because the project's cpu table reads every bench's log
+    try:
+        figures = measure(folder, os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_SEED", ""), spent)
+    finally:
+        cpu = {"spice_cpu_s": spent["spice"], "cpu_s": children_seconds()}
+        for name, value in cpu.items():
+            print(f"{name} = {value:.6g}", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

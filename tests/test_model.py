@@ -1,3 +1,5 @@
+import collections
+import itertools
 import math
 import pathlib
 import shutil
@@ -241,6 +243,52 @@ class BenchArithmetic(unittest.TestCase):
         self.assertEqual(modelbench.logic_pwl([(0.0, True), (1e-7, False)]), "0 {vdd} 1e-07 {vdd} 1.002e-07 0")
         self.assertEqual(modelbench.logic_pwl([(0.0, False), (5e-8, True), (6e-8, True)]),
                          "0 0 5e-08 0 5.02e-08 {vdd}")
+
+    def test_forced_decisions(self):
+        schedule = [(0.2, False, None), ("zero", True, 1), ("loop", False, None), (-0.2, True, -1), ("loop", False, None)]
+        modelbench.check_forced(schedule, {1: -1, 2: 1, 3: 1, 4: -1})
+        with self.assertRaises(modelbench.BenchError):
+            modelbench.check_forced(schedule, {1: -1, 2: -1, 3: 1, 4: -1})
+        with self.assertRaises(modelbench.BenchError):
+            modelbench.check_forced(schedule, {1: -1, 2: 1, 3: 1, 4: 1})
+        with self.assertRaises(modelbench.BenchError):
+            modelbench.check_forced(schedule, {1: -1, 2: 1, 3: 1})
+
+    def test_forced_decision_timing(self):
+        # the first planned pair follows the warm-up, so force_en is high from the falling edge in its second cycle
+        # (cycle 3) to the next one, and force_val with it for +1
+        bit = 1 / 14e6
+        text = modelbench.stage_deck(bit)
+        sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+        rise = modelbench.STAGE_START + 3.5 * bit
+        fall = rise + bit
+        for name in ("vforce", "vvalue"):
+            times = [float(word) for word in sources[name].split("pwl(")[1].rstrip(")").split()[0::2]]
+            self.assertAlmostEqual(times[1], rise, delta=1e-12)
+            self.assertAlmostEqual(times[3], fall, delta=1e-12)
+        self.assertEqual(modelbench.PLAN[0], ("zero", True, 1))
+
+    def test_plan_gives_every_decision_five_points(self):
+        # the nominal transfer with stage offsets of 8 mV, comparator offsets of 12 mV and 0.3 % of gain and step
+        # error in every combination
+        for gain_a, gain_b, step_a, step_b, offset_a, offset_b, threshold_a, threshold_b in itertools.product(
+                (1.853, 1.863), (1.853, 1.863), (0.3505, 0.3535), (0.3505, 0.3535), (-8e-3, 8e-3), (-8e-3, 8e-3),
+                (-12e-3, 12e-3), (-12e-3, 12e-3)):
+            counts = collections.Counter()
+            residue_b = 0.0
+            for period, (source, at_mid, forced) in enumerate(modelbench.PLAN):
+                x = 0.0 if source == "zero" else residue_b if source == modelbench.LOOP else source
+                if source == modelbench.LOOP and period:
+                    counts["b", decision_b] += 1
+                decision_a = 0 if at_mid else (1 if x > threshold_a else -1)
+                counts["a", decision_a] += 1
+                residue_a = gain_a * x - decision_a * step_a + offset_a
+                decision_b = forced or (1 if residue_a > threshold_b else -1)
+                residue_b = gain_b * residue_a - decision_b * step_b + offset_b
+                self.assertLess(max(abs(residue_a), abs(residue_b)), 0.41)
+            for key in (("a", 1), ("a", -1), ("b", 1), ("b", -1)):
+                self.assertGreaterEqual(counts[key], 5, key)
+            self.assertGreaterEqual(counts["a", 0], 2)
 
     def test_model_output(self):
         folder = pathlib.Path(tempfile.mkdtemp(prefix="model_out"))

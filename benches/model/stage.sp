@@ -1,6 +1,8 @@
 * the converter loop as in the top netlist, with the bench in place of the logic
-* The clock generator and the comparator have their own power-down line, so that the bias and both cores start
-* from their operating point and the phases and the decision register from reset, as after the wake-up wait.
+* The clock generator, the comparator and both switch blocks have their own power-down line, so that the bias and
+* both cores start from their operating point and the rest from power-down, as after the wake-up wait. With the
+* switch blocks on in the operating point the top plates float there (0.62 V at ss_cold), and the first samples
+* pull vcmi up, which only its 7 uA sink brings back, so the input pairs start cut off.
 
 * supply behind its package resistance, references and vcm from low-impedance buffers
 vsupply supply 0 {vdd}
@@ -28,22 +30,21 @@ rpd pdsource pd 200
 rselect selectsource sel_ext 200
 rzero zerosource zero 200
 rmid midsource mid 200
-rforce lowsource force_en 200
-rvalue lowsource force_val 200
+rforce forcesource force_en 200
+rvalue valuesource force_val 200
 rclockpd clockpdsource clockpd 200
-vlow lowsource 0 0
 
 xbias pd vbp vbpc vbn vbnc vcmi vcmfb vdd vss bias
 xclock clk clockpd p1 p1b p1e p1eb p2 p2b p2e p2eb stra strb ph vdd vss clockgen
 
 * mdac a samples in phase 1
 xswa extp extn b_op b_on a_sp a_sn a_fp a_fn a_tp a_tn a_op a_on vrefp vrefn vcm vcmi
-+ p1 p1b p1e p1eb p2 p2b sel_ext zero dp dn a_dacp_bar pd vdd vss mdac_switches
++ p1 p1b p1e p1eb p2 p2b sel_ext zero dp dn a_dacp_bar clockpd vdd vss mdac_switches
 xcorea a_tp a_tn a_sp a_sn a_fp a_fn a_op a_on p1 p1b p2 p2b vcm vcmfb vbp vbpc vbn vbnc pd vdd vss mdac_core
 
 * mdac b samples in phase 2 and never sees the input
 xswb vcm vcm a_op a_on b_sp b_sn b_fp b_fn b_tp b_tn b_op b_on vrefp vrefn vcm vcmi
-+ p2 p2b p2e p2eb p1 p1b vss vss dp dn b_dacp_bar pd vdd vss mdac_switches
++ p2 p2b p2e p2eb p1 p1b vss vss dp dn b_dacp_bar clockpd vdd vss mdac_switches
 xcoreb b_tp b_tn b_sp b_sn b_fp b_fn b_op b_on p2 p2b p1 p1b vcm vcmfb vbp vbpc vbn vbnc pd vdd vss mdac_core
 
 * each pair sits on the cs bottom plates of the mdac that samples

@@ -10,9 +10,11 @@ export SYNTH_HDL_FRONTEND = slang
 
 export SDC_FILE = $(FLOW_DIR)/gull_radix.sdc
 
-# the generic abc pass ahead of the liberty mapping ran for over 6 minutes on the solve's multipliers, so only the
-# liberty abc maps, with the area script, which takes a third of the time and timing is loose at 28 MHz
+# The generic abc pass ahead of the liberty mapping ran for over 9 minutes on the solve's multiplier, so only the
+# liberty abc maps, with the area script, because timing is loose at 28 MHz. The multiplier is Booth-encoded, which
+# also drops the flow's Kogge-Stone carry map and takes a sixth of the cells off.
 export SYNTH_ARGS = -noabc
+export SYNTH_OPERATIONS_ARGS = -booth
 export ABC_AREA = 1
 
 # the flow drops SDC_FILE before clock tree synthesis, so post_cts.tcl reads it under this name
@@ -26,8 +28,13 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.60
+# A free site on each side of every cell keeps the row clusters of the pin access search to one cell each. With
+# abutted cells the search took 9 minutes of cpu twice, once for global and once for detailed routing, against
+# half a minute with the padding.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

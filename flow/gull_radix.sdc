@@ -59,8 +59,8 @@ set_output_delay -clock clk -clock_fall -max $half_period $host_outputs
 set_output_delay -clock clk -clock_fall -min 0.0 $host_outputs
 
 # rst_n and en come from the host with no fixed phase to the bit clock
-# rst_n is released while en is low, when every register holds its reset value, and en is taken by the
-# registers directly, so both keep a half-period bound without clock latency and have no hold check.
+# rst_n is released while en is low, when every register holds its reset value, and en passes a two-register
+# synchroniser, so both keep a half-period bound without clock latency and have no hold check.
 set_max_delay -ignore_clock_latency $half_period -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 

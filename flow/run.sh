@@ -11,9 +11,16 @@ work="$(mkdir -p "${1:-$default_work}" && cd "${1:-$default_work}" && pwd)"
 
 export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 export WORK_HOME="$work"
-# Detailed routing takes most of the time and scales with threads. signoff sets OMP_NUM_THREADS=1 for its runs,
-# which nproc follows, so the flow counts the machine's cores itself.
-export NUM_CORES="$(getconf _NPROCESSORS_ONLN)"
+# Threads: NUM_CORES from the caller, else the processors that this process may use, at most 4 so that a small CI
+# machine is not oversubscribed. signoff sets OMP_NUM_THREADS=1 for every tool it runs, which nproc would follow,
+# so it is left out of the count.
+if [ -z "${NUM_CORES:-}" ]; then
+    available="$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)"
+    NUM_CORES=$(( available < 4 ? available : 4 ))
+fi
+[[ "$NUM_CORES" =~ ^[1-9][0-9]*$ ]] || { echo "flow: NUM_CORES must be a positive count, not '$NUM_CORES'" >&2; exit 1; }
+export NUM_CORES
+export OMP_NUM_THREADS="$NUM_CORES"
 export OPENROAD_EXE="$(command -v openroad)"
 export OPENSTA_EXE="$(command -v sta)"
 export YOSYS_EXE="$(command -v yosys)"

@@ -8,9 +8,11 @@ module gull_radix_calibration (
     input  logic [19:0]       capture,
     input  logic [1:0]        capture_kind,
     input  logic              capture_valid,
+    input  logic              weight_load,
+    input  logic              weight_step,
     output logic [23:0]       recip_a,
     output logic [23:0]       recip_b,
-    output logic [12:0][23:0] weights,
+    output logic [23:0]       weight,
     output logic              done
 );
 
@@ -23,7 +25,7 @@ module gull_radix_calibration (
     localparam logic [1:0]  LAST_ITERATION = 2'd3;
 
     typedef enum logic [3:0] {
-        COLLECT, PASS, JACOBIAN, DETERMINANT, DIVIDE, MATRIX, STEP, WEIGHTS, FINISHED
+        COLLECT, PASS, JACOBIAN, DETERMINANT, DIVIDE, MATRIX, STEP, FINISHED
     } state_t;
 
     state_t state;
@@ -37,7 +39,6 @@ module gull_radix_calibration (
 
     // errors q3.24; chord holds partial sums of the errors (q6.24), then the jacobian (q3.24), then its inverse (q3.22)
     logic [23:0]        recip_a_work, recip_b_work;
-    logic [23:0]        weight;
     logic signed [27:0] error_a, error_b;
     logic signed [30:0] chord [4];
     logic [27:0]        determinant;
@@ -60,11 +61,11 @@ module gull_radix_calibration (
     // weight n is the product of the reciprocal radices of decisions 1 to n, so an even n multiplies by recip_a
     logic        odd;
     logic [1:0]  slot;
-    logic [23:0] pass_recip, weights_recip;
+    logic [23:0] pass_recip, code_recip;
     assign odd = phase[0];
     assign slot = phase[1:0];
     assign pass_recip = odd ? recip_a_work : recip_b_work;
-    assign weights_recip = odd ? recip_b_work : recip_a_work;
+    assign code_recip = odd ? recip_b : recip_a;
 
     always_comb begin
         mul_a = '0;
@@ -86,11 +87,16 @@ module gull_radix_calibration (
                 mul_a = odd ? error_b : error_a;
                 mul_b = 26'(chord[slot]);
             end
-            WEIGHTS: begin
-                mul_a = (phase == 5'd0) ? 28'($unsigned(ONE - recip_a_work)) : 28'($unsigned(weight));
-                mul_b = (phase == 5'd0) ? 26'($unsigned(CODE_SCALE)) : 26'($unsigned(weights_recip));
+            // code weights 1.025 (1 - u_A) w_n, so that 512 times their signed sum is 524.8 v
+            default: begin
+                if (weight_load) begin
+                    mul_a = 28'($unsigned(ONE - recip_a));
+                    mul_b = 26'($unsigned(CODE_SCALE));
+                end else if (weight_step) begin
+                    mul_a = 28'($unsigned(weight));
+                    mul_b = 26'($unsigned(code_recip));
+                end
             end
-            default: ;
         endcase
     end
 
@@ -100,8 +106,8 @@ module gull_radix_calibration (
     logic signed [27:0] next_error_a, next_error_b;
     assign pass_sum_a = (phase < 5'd20) ? sum_a[phase] : 4'sd0;
     assign pass_sum_b = (phase < 5'd20) ? sum_b[phase] : 4'sd0;
-    assign term_a = pass_sum_a * $signed({1'b0, weight});
-    assign term_b = pass_sum_b * $signed({1'b0, weight});
+    assign term_a = scaled(pass_sum_a, weight);
+    assign term_b = scaled(pass_sum_b, weight);
     assign next_error_a = error_a + term_a;
     assign next_error_b = error_b + term_b;
 
@@ -111,6 +117,23 @@ module gull_radix_calibration (
     assign wide_error_b = 31'(error_b);
     assign wide_next_a = 31'(next_error_a);
     assign wide_next_b = 31'(next_error_b);
+
+    // One adder for each row of chord. A pass adds the running error to the column of its parity, and the jacobian
+    // takes each column from 9 or 10 times the final error, one column a cycle, with the carry in of the
+    // subtraction as the low bit of a wider sum.
+    logic               column, jacobian;
+    logic signed [30:0] row_a, row_b, first_a, first_b, second_a, second_b;
+    logic signed [30:0] row_sum_a, row_sum_b;
+    assign jacobian = state == JACOBIAN;
+    assign column = jacobian ? phase[0] : !odd;
+    assign row_a = column ? chord[1] : chord[0];
+    assign row_b = column ? chord[3] : chord[2];
+    assign first_a = jacobian ? (wide_error_a <<< 3) + (column ? wide_error_a <<< 1 : wide_error_a) : row_a;
+    assign first_b = jacobian ? (wide_error_b <<< 3) + (column ? wide_error_b <<< 1 : wide_error_b) : row_b;
+    assign second_a = jacobian ? ~row_a : wide_next_a;
+    assign second_b = jacobian ? ~row_b : wide_next_b;
+    assign row_sum_a = 31'(({first_a, 1'b1} + {second_a, jacobian}) >> 1);
+    assign row_sum_b = 31'(({first_b, 1'b1} + {second_b, jacobian}) >> 1);
 
     // newton update held to radices of 1.6 to 2, so that no error can leave +-8
     logic signed [31:0] step_sum, stepped;
@@ -126,13 +149,18 @@ module gull_radix_calibration (
     assign numerator_bit = (phase >= 5'd1 && phase <= 5'd4) ? RECIP_START[5'd4 - phase] : 1'b0;
     assign shifted = {remainder, numerator_bit};
 
+    // shifted >= determinant from the difference itself, which borrows only while shifted is below 2^28
+    logic [28:0] difference;
+    logic        fits;
+    assign difference = shifted - {1'b0, determinant};
+    assign fits = shifted[28] || !difference[28];
+
     logic [27:0] magnitude;
     assign magnitude = determinant[27] ? 28'(-determinant) : determinant;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            // the weights pass after reset fills in the weights of the design radix
-            state        <= WEIGHTS;
+            state        <= COLLECT;
             count        <= '0;
             phase        <= '0;
             iteration    <= '0;
@@ -140,7 +168,6 @@ module gull_radix_calibration (
             recip_b_work <= RECIP_START;
             recip_a      <= RECIP_START;
             recip_b      <= RECIP_START;
-            weights      <= '0;
             weight       <= '0;
             error_a      <= '0;
             error_b      <= '0;
@@ -156,14 +183,20 @@ module gull_radix_calibration (
             end
             for (int k = 0; k < 4; k++)
                 chord[k] <= '0;
-        end else if (clear && state != WEIGHTS) begin
-            // the weights pass always finishes, so that the radices and the weights stay one set
+        end else if (clear) begin
             state <= COLLECT;
             count <= '0;
             done  <= 1'b0;
             for (int n = 0; n < 20; n++) begin
                 sum_a[n] <= '0;
                 sum_b[n] <= '0;
+            end
+
+            // conversions keep the solve cleared, so its idle multiplier makes the weight of each decision as it
+            // arrives, with phase as the decision's index
+            if (weight_load || weight_step) begin
+                weight <= mul_out[23:0];
+                phase  <= weight_load ? 5'd1 : phase + 5'd1;
             end
         end else begin
             case (state)
@@ -195,13 +228,9 @@ module gull_radix_calibration (
                     weight  <= mul_out[23:0];
                     error_a <= next_error_a;
                     error_b <= next_error_b;
-                    if (iteration == 2'd0 && odd && phase != 5'd19) begin
-                        chord[0] <= chord[0] + wide_next_a;
-                        chord[2] <= chord[2] + wide_next_b;
-                    end
-                    if (iteration == 2'd0 && !odd) begin
-                        chord[1] <= chord[1] + wide_next_a;
-                        chord[3] <= chord[3] + wide_next_b;
+                    if (iteration == 2'd0 && !(odd && phase == 5'd19)) begin
+                        chord[{1'b0, column}] <= row_sum_a;
+                        chord[{1'b1, column}] <= row_sum_b;
                     end
                     phase <= phase + 5'd1;
                     if (phase == 5'd19) begin
@@ -215,11 +244,13 @@ module gull_radix_calibration (
 
                 // chord = [p q; r s] = u0 times the jacobian at u0, rows stage A and stage B forced
                 JACOBIAN: begin
-                    chord[0] <= (wide_error_a <<< 3) + wide_error_a - chord[0];
-                    chord[1] <= (wide_error_a <<< 3) + (wide_error_a <<< 1) - chord[1];
-                    chord[2] <= (wide_error_b <<< 3) + wide_error_b - chord[2];
-                    chord[3] <= (wide_error_b <<< 3) + (wide_error_b <<< 1) - chord[3];
-                    state    <= DETERMINANT;
+                    chord[{1'b0, column}] <= row_sum_a;
+                    chord[{1'b1, column}] <= row_sum_b;
+                    phase <= phase + 5'd1;
+                    if (phase[0]) begin
+                        phase <= '0;
+                        state <= DETERMINANT;
+                    end
                 end
 
                 DETERMINANT: begin
@@ -242,8 +273,8 @@ module gull_radix_calibration (
                         remainder   <= 28'(RECIP_START >> 4);
                         inverse     <= '0;
                     end else if (phase <= 5'd25) begin
-                        if (shifted >= {1'b0, determinant}) begin
-                            remainder <= 28'(shifted - {1'b0, determinant});
+                        if (fits) begin
+                            remainder <= difference[27:0];
                             inverse   <= {inverse[24:0], 1'b1};
                         end else begin
                             remainder <= shifted[27:0];
@@ -287,7 +318,10 @@ module gull_radix_calibration (
                             phase        <= '0;
                             iteration    <= iteration + 2'd1;
                             if (iteration == LAST_ITERATION) begin
-                                state <= WEIGHTS;
+                                state   <= FINISHED;
+                                recip_a <= recip_a_work;
+                                recip_b <= clamped;
+                                done    <= 1'b1;
                             end else begin
                                 state   <= PASS;
                                 weight  <= ONE;
@@ -298,29 +332,18 @@ module gull_radix_calibration (
                     endcase
                 end
 
-                // code weights 1.025 (1 - u_A) w_n, so that 512 times their signed sum is 524.8 v
-                WEIGHTS: begin
-                    phase              <= phase + 5'd1;
-                    weight             <= mul_out[23:0];
-                    weights[4'(phase)] <= mul_out[23:0];
-                    if (phase == 5'd0) begin
-                        recip_a <= recip_a_work;
-                        recip_b <= recip_b_work;
-                    end
-                    if (phase == 5'd12) begin
-                        phase <= '0;
-                        done  <= !clear;
-                        if (clear)
-                            state <= COLLECT;
-                        else
-                            state <= FINISHED;
-                    end
-                end
-
                 default: ;
             endcase
         end
     end
+
+    // a small sum times a weight by shifts and adds, which the flow's multiplier mapping leaves alone
+    function automatic logic signed [27:0] scaled(input logic signed [3:0] sum, input logic [23:0] factor);
+        logic signed [27:0] value;
+        value = 28'($unsigned(factor));
+        return (sum[0] ? value : 28'sd0) + (sum[1] ? value <<< 1 : 28'sd0) + (sum[2] ? value <<< 2 : 28'sd0)
+             - (sum[3] ? value <<< 3 : 28'sd0);
+    endfunction
 
     function automatic logic signed [30:0] saturate(input logic signed [30:0] value);
         if (value > 31'sd33554431)

@@ -62,18 +62,38 @@ module gull_radix_logic (
     assign last_cycle = in_frame && cycle == frame_end;
     assign calibration_done = (state == CAPTURE && kind == 2'd3 && pass == last_pass);
 
-    // solve and encoder
-    logic [12:0][23:0] weights;
-    logic [9:0]        encoded;
-    logic              clear, cal_done;
-    assign clear = !(state == CAPTURE || state == SOLVE);
+    // en comes from the host with no fixed phase to the bit clock, so it is synchronised before use. rate2x, cal_en
+    // and repeats are read only while the synchronised en is high, and the host holds them from before en rises
+    // until pd is asserted.
+    logic en_meta, enabled;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta <= 1'b0;
+            enabled <= 1'b0;
+        end else begin
+            en_meta <= en;
+            enabled <= en_meta;
+        end
+    end
 
+    // solve and encoder
+    logic [23:0] weight;
+    logic [9:0]  encoded;
+    logic        clear, cal_done, converting;
+    assign clear = !(state == CAPTURE || state == SOLVE);
+    assign converting = enabled && state == CONVERT;
+
+    // decision n is read in cycle n + 1 and added in cycle n + 2 with its weight, which is made in cycle n + 1
     gull_radix_calibration calibration (
         .clk, .rst_n, .clear, .repeats(cal_repeats), .capture, .capture_kind, .capture_valid,
-        .recip_a, .recip_b, .weights, .done(cal_done)
+        .weight_load(converting && cycle == 5'd1), .weight_step(converting && cycle >= 5'd2),
+        .recip_a, .recip_b, .weight, .done(cal_done)
     );
 
-    gull_radix_encoder encoder (.decisions(decisions[12:0]), .weights, .code(encoded));
+    gull_radix_encoder encoder (
+        .clk, .rst_n, .sample(converting && cycle != 5'd0), .first(cycle == 5'd2), .add(converting && cycle >= 5'd2),
+        .dec, .weight, .code(encoded)
+    );
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -103,7 +123,7 @@ module gull_radix_logic (
             code          <= '0;
             code_valid    <= 1'b0;
             solved        <= 1'b0;
-        end else if (!en) begin
+        end else if (!enabled) begin
             state         <= OFF;
             pd            <= 1'b1;
             sel_ext       <= 1'b0;

@@ -10,8 +10,8 @@ module calibration_replay;
     logic [2:0] repeats = 3'd4;
     logic [19:0] capture = '0;
     logic [1:0] capture_kind = '0;
-    logic [23:0] recip_a, recip_b;
-    logic [12:0][23:0] weights;
+    logic weight_load = 0, weight_step = 0;
+    logic [23:0] recip_a, recip_b, weight;
     logic done;
 
     gull_radix_calibration calibration (.*);

@@ -123,10 +123,11 @@ module logic_tb;
         if (code_valid !== 1'b1) $fatal(1, "no code within 100 cycles");
     endtask
 
-    // en low for a few cycles at the current point, with the input moved so that a stale code shows
+    // en low for a few cycles at the current point, with the input moved so that a stale code shows; the logic
+    // powers down at the third falling edge, after its synchroniser
     task automatic power_cycle(input real next_level);
         #7 en = 0;
-        @(negedge clk);
+        repeat (3) @(negedge clk);
         #1 powered_down = 1;
         set_level(next_level);
         wait_cycles(4);
@@ -180,12 +181,12 @@ module logic_tb;
 
         // icarus compares strings in if, not in case
         if (event_name == "slip_wake") begin
-            // the capture request finds phase 2
+            // turns the capture request to phase 1
             @(negedge pd);
             wait_cycles(wake_slip);
             slip();
         end else if (event_name == "slip_solve") begin
-            // the request for the first conversion finds phase 2
+            // turns the request for the first conversion to phase 2
             wait (captures == target);
             wait_cycles(30);
             slip();

@@ -80,7 +80,14 @@ module sequencer_tb;
 
     initial begin
         #100 rst_n = 1;
+
+        // en passes two registers, so pd follows it at the third falling edge
         #200 en = 1;
+        repeat (2) @(negedge clk);
+        #1 if (!pd) fail("power-down was released before en passed the synchroniser");
+        @(negedge clk);
+        #1 if (pd) fail("power-down was not released at the third falling edge after en");
+
         wait (ready);
         if (captures_seen != 8) fail($sformatf("%0d captures reported before ready, expected 8", captures_seen));
         if (first_capture_cycle - release_cycle < 28) fail("calibration started before the 2 us wake-up");
@@ -89,8 +96,10 @@ module sequencer_tb;
         if (captures_seen != 8) fail($sformatf("%0d captures reported, expected 8", captures_seen));
         if (frames_seen < 3) fail("conversions were not reported");
         en = 0;
-        repeat (3) @(posedge clk);
-        if (!pd) fail("power-down did not follow en");
+        repeat (2) @(negedge clk);
+        #1 if (pd) fail("power-down before en passed the synchroniser");
+        @(negedge clk);
+        #1 if (!pd) fail("power-down did not follow en at the third falling edge");
         $display("failures = %0d", failures);
         if (failures != 0)
             $fatal(1, "sequencer test failed");

@@ -2,15 +2,15 @@ gull-radix dc levels converted by the whole loop, and its power
 .include loop_harness.sp
 .include sg13g2_stdcell.spice
 
-* six levels, one a frame from 2.2345 us, each changed mid-frame, away from the sampling in cycle 0; the sixth
+* six levels, one a frame from 2.3774 us, each changed mid-frame, away from the sampling in cycle 0; the sixth
 * frame is reported 37 ns into the seventh, and power is averaged over the six frames
 * their spacing is no whole number of lsbs, so the quantisation error differs from level to level
-vinputp inputp 0 pwl(0 {vdd/2-0.19035} 2.7345u {vdd/2-0.19035} 2.7445u {vdd/2-0.11555} 3.7345u {vdd/2-0.11555}
-+ 3.7445u {vdd/2-0.03965} 4.7345u {vdd/2-0.03965} 4.7445u {vdd/2+0.0359} 5.7345u {vdd/2+0.0359}
-+ 5.7445u {vdd/2+0.11215} 6.7345u {vdd/2+0.11215} 6.7445u {vdd/2+0.18695})
-vinputn inputn 0 pwl(0 {vdd/2+0.19035} 2.7345u {vdd/2+0.19035} 2.7445u {vdd/2+0.11555} 3.7345u {vdd/2+0.11555}
-+ 3.7445u {vdd/2+0.03965} 4.7345u {vdd/2+0.03965} 4.7445u {vdd/2-0.0359} 5.7345u {vdd/2-0.0359}
-+ 5.7445u {vdd/2-0.11215} 6.7345u {vdd/2-0.11215} 6.7445u {vdd/2-0.18695})
+vinputp inputp 0 pwl(0 {vdd/2-0.19035} 2.8774u {vdd/2-0.19035} 2.8874u {vdd/2-0.11555} 3.8774u {vdd/2-0.11555}
++ 3.8874u {vdd/2-0.03965} 4.8774u {vdd/2-0.03965} 4.8874u {vdd/2+0.0359} 5.8774u {vdd/2+0.0359}
++ 5.8874u {vdd/2+0.11215} 6.8774u {vdd/2+0.11215} 6.8874u {vdd/2+0.18695})
+vinputn inputn 0 pwl(0 {vdd/2+0.19035} 2.8774u {vdd/2+0.19035} 2.8874u {vdd/2+0.11555} 3.8774u {vdd/2+0.11555}
++ 3.8874u {vdd/2+0.03965} 4.8774u {vdd/2+0.03965} 4.8874u {vdd/2-0.0359} 5.8774u {vdd/2-0.0359}
++ 5.8874u {vdd/2-0.11215} 6.8774u {vdd/2-0.11215} 6.8874u {vdd/2-0.18695})
 vcalibrate calsource 0 0
 vrepeat2 repeat2 0 0
 vrepeat1 repeat1 0 0
@@ -18,10 +18,10 @@ vrepeat0 repeat0 0 {vdd}
 
 .control
 set xtrtol=7
-tran 2n 8.3u
+tran 2n 8.45u
 rusage time traniter tranpoints rejected
 let drawn = -(v(supply)*i(vsupply) + v(refpos)*i(vrefpos) + v(refneg)*i(vrefneg) + v(common)*i(vcommon))
-meas tran drawn_power avg drawn from=2.2345u to=8.2345u
+meas tran drawn_power avg drawn from=2.3774u to=8.3774u
 let power_mw = drawn_power*1e3
 print power_mw
 set wr_singlescale

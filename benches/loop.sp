@@ -2,7 +2,7 @@ gull-radix calibration captures by the logic on the whole loop
 .include loop_harness.sp
 .include sg13g2_stdcell.spice
 
-* one pass of the four captures, 80 cycles from 2.2345 us; the last is reported in the first conversion frame
+* one pass of the four captures, 80 cycles from 2.3774 us; the last is reported in the first conversion frame
 vinputp inputp 0 {vdd/2+0.1}
 vinputn inputn 0 {vdd/2-0.1}
 vcalibrate calsource 0 {vdd}
@@ -12,7 +12,7 @@ vrepeat0 repeat0 0 {vdd}
 
 .control
 set xtrtol=7
-tran 2n 8.0u
+tran 2n 8.15u
 rusage time traniter tranpoints rejected
 set wr_singlescale
 set wr_vecnames

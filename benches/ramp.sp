@@ -2,28 +2,28 @@ gull-radix slow ramp converted by the whole loop
 .include loop_harness.sp
 .include sg13g2_stdcell.spice
 
-* frames start at 2.2345 us and repeat every 1 us, and each is reported 37 ns into the next, the 16th at 18.27 us
+* frames start at 2.3774 us and repeat every 1 us, and each is reported 37 ns into the next, the 16th at 18.41 us
 * The ramp rises by 52 mV (66.6 LSB) once a frame, in the middle of it, and is held while the input is sampled.
 * The loop samples it once a frame, so it sees the ramp's own samples, and a held input lets ngspice bypass the
 * devices that a moving one would couple into, which halves the run time.
-vinputp inputp 0 pwl(0 {vdd/2-0.19500} 2.7345u {vdd/2-0.19500} 2.7445u {vdd/2-0.16900} 3.7345u {vdd/2-0.16900}
-+ 3.7445u {vdd/2-0.14300} 4.7345u {vdd/2-0.14300} 4.7445u {vdd/2-0.11700} 5.7345u {vdd/2-0.11700}
-+ 5.7445u {vdd/2-0.09100} 6.7345u {vdd/2-0.09100} 6.7445u {vdd/2-0.06500} 7.7345u {vdd/2-0.06500}
-+ 7.7445u {vdd/2-0.03900} 8.7345u {vdd/2-0.03900} 8.7445u {vdd/2-0.01300} 9.7345u {vdd/2-0.01300}
-+ 9.7445u {vdd/2+0.01300} 10.7345u {vdd/2+0.01300} 10.7445u {vdd/2+0.03900} 11.7345u {vdd/2+0.03900}
-+ 11.7445u {vdd/2+0.06500} 12.7345u {vdd/2+0.06500} 12.7445u {vdd/2+0.09100} 13.7345u {vdd/2+0.09100}
-+ 13.7445u {vdd/2+0.11700} 14.7345u {vdd/2+0.11700} 14.7445u {vdd/2+0.14300} 15.7345u {vdd/2+0.14300}
-+ 15.7445u {vdd/2+0.16900} 16.7345u {vdd/2+0.16900} 16.7445u {vdd/2+0.19500} 17.7345u {vdd/2+0.19500}
-+ 17.7445u {vdd/2+0.19500})
-vinputn inputn 0 pwl(0 {vdd/2+0.19500} 2.7345u {vdd/2+0.19500} 2.7445u {vdd/2+0.16900} 3.7345u {vdd/2+0.16900}
-+ 3.7445u {vdd/2+0.14300} 4.7345u {vdd/2+0.14300} 4.7445u {vdd/2+0.11700} 5.7345u {vdd/2+0.11700}
-+ 5.7445u {vdd/2+0.09100} 6.7345u {vdd/2+0.09100} 6.7445u {vdd/2+0.06500} 7.7345u {vdd/2+0.06500}
-+ 7.7445u {vdd/2+0.03900} 8.7345u {vdd/2+0.03900} 8.7445u {vdd/2+0.01300} 9.7345u {vdd/2+0.01300}
-+ 9.7445u {vdd/2-0.01300} 10.7345u {vdd/2-0.01300} 10.7445u {vdd/2-0.03900} 11.7345u {vdd/2-0.03900}
-+ 11.7445u {vdd/2-0.06500} 12.7345u {vdd/2-0.06500} 12.7445u {vdd/2-0.09100} 13.7345u {vdd/2-0.09100}
-+ 13.7445u {vdd/2-0.11700} 14.7345u {vdd/2-0.11700} 14.7445u {vdd/2-0.14300} 15.7345u {vdd/2-0.14300}
-+ 15.7445u {vdd/2-0.16900} 16.7345u {vdd/2-0.16900} 16.7445u {vdd/2-0.19500} 17.7345u {vdd/2-0.19500}
-+ 17.7445u {vdd/2-0.19500})
+vinputp inputp 0 pwl(0 {vdd/2-0.19500} 2.8774u {vdd/2-0.19500} 2.8874u {vdd/2-0.16900} 3.8774u {vdd/2-0.16900}
++ 3.8874u {vdd/2-0.14300} 4.8774u {vdd/2-0.14300} 4.8874u {vdd/2-0.11700} 5.8774u {vdd/2-0.11700}
++ 5.8874u {vdd/2-0.09100} 6.8774u {vdd/2-0.09100} 6.8874u {vdd/2-0.06500} 7.8774u {vdd/2-0.06500}
++ 7.8874u {vdd/2-0.03900} 8.8774u {vdd/2-0.03900} 8.8874u {vdd/2-0.01300} 9.8774u {vdd/2-0.01300}
++ 9.8874u {vdd/2+0.01300} 10.8774u {vdd/2+0.01300} 10.8874u {vdd/2+0.03900} 11.8774u {vdd/2+0.03900}
++ 11.8874u {vdd/2+0.06500} 12.8774u {vdd/2+0.06500} 12.8874u {vdd/2+0.09100} 13.8774u {vdd/2+0.09100}
++ 13.8874u {vdd/2+0.11700} 14.8774u {vdd/2+0.11700} 14.8874u {vdd/2+0.14300} 15.8774u {vdd/2+0.14300}
++ 15.8874u {vdd/2+0.16900} 16.8774u {vdd/2+0.16900} 16.8874u {vdd/2+0.19500} 17.8774u {vdd/2+0.19500}
++ 17.8874u {vdd/2+0.19500})
+vinputn inputn 0 pwl(0 {vdd/2+0.19500} 2.8774u {vdd/2+0.19500} 2.8874u {vdd/2+0.16900} 3.8774u {vdd/2+0.16900}
++ 3.8874u {vdd/2+0.14300} 4.8774u {vdd/2+0.14300} 4.8874u {vdd/2+0.11700} 5.8774u {vdd/2+0.11700}
++ 5.8874u {vdd/2+0.09100} 6.8774u {vdd/2+0.09100} 6.8874u {vdd/2+0.06500} 7.8774u {vdd/2+0.06500}
++ 7.8874u {vdd/2+0.03900} 8.8774u {vdd/2+0.03900} 8.8874u {vdd/2+0.01300} 9.8774u {vdd/2+0.01300}
++ 9.8874u {vdd/2-0.01300} 10.8774u {vdd/2-0.01300} 10.8874u {vdd/2-0.03900} 11.8774u {vdd/2-0.03900}
++ 11.8874u {vdd/2-0.06500} 12.8774u {vdd/2-0.06500} 12.8874u {vdd/2-0.09100} 13.8774u {vdd/2-0.09100}
++ 13.8874u {vdd/2-0.11700} 14.8774u {vdd/2-0.11700} 14.8874u {vdd/2-0.14300} 15.8774u {vdd/2-0.14300}
++ 15.8874u {vdd/2-0.16900} 16.8774u {vdd/2-0.16900} 16.8874u {vdd/2-0.19500} 17.8774u {vdd/2-0.19500}
++ 17.8874u {vdd/2-0.19500})
 vcalibrate calsource 0 0
 vrepeat2 repeat2 0 0
 vrepeat1 repeat1 0 0
@@ -31,7 +31,7 @@ vrepeat0 repeat0 0 {vdd}
 
 .control
 set xtrtol=7
-tran 2n 18.3u
+tran 2n 18.45u
 rusage time traniter tranpoints rejected
 set wr_singlescale
 set wr_vecnames

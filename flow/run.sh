@@ -11,9 +11,9 @@ work="$(mkdir -p "${1:-$default_work}" && cd "${1:-$default_work}" && pwd)"
 
 export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 export WORK_HOME="$work"
-# Threads: NUM_CORES from the caller, else the processors that this process may use, at most 4 so that a small CI
-# machine is not oversubscribed. signoff sets OMP_NUM_THREADS=1 for every tool it runs, which nproc would follow,
-# so it is left out of the count.
+# The flow takes NUM_CORES threads from the caller, or else the processors that this process may use, at most 4 so
+# that a small CI machine is not oversubscribed. signoff sets OMP_NUM_THREADS=1 for every tool it runs, which nproc
+# would follow, so it is left out of the count.
 if [ -z "${NUM_CORES:-}" ]; then
     available="$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)"
     NUM_CORES=$(( available < 4 ? available : 4 ))

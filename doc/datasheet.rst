@@ -44,8 +44,10 @@ Wake-up and calibration
    solved by four chord-Newton iterations on the reciprocal radices with Q1.23 weights.
 
 Power-down
-   ``en`` low returns the logic to power-down within one cycle, from any state, including the middle of a frame
-   and of the solve. The next wake-up calibrates again.
+   ``en`` passes a two-register synchroniser on the falling edge, so pd follows it at the third falling edge of
+   the bit clock. Low returns the logic to power-down from any state, including the middle of a frame and of the
+   solve, and the next wake-up calibrates again. ``rst_n`` may be released only while ``en`` is low. ``rate2x``,
+   ``cal_en`` and ``repeats`` must be set before ``en`` rises and held until pd is asserted.
 
 .. figure:: timing.png
    :width: 100%
@@ -107,7 +109,7 @@ Calibration logic (``rtl/gull_radix_logic.sv``, module ``gull_radix_logic``), ev
      - bit clock, asynchronous reset
    * - ``en``
      - input
-     - wake-up request; low puts the converter in power-down
+     - wake-up request, synchronised by two registers (pd follows at the third falling edge)
    * - ``rate2x``
      - input
      - 2 MS/s mode, 56-cycle wake-up wait

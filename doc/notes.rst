@@ -202,17 +202,33 @@ Weights indexed from the wrong end
 Two chord iterations too few
    With the Jacobian held at the design radix of 1.86, two iterations from radices of 1.80 or 1.92 left 0.013 % and
    0.016 % of error, in floating point and in the logic alike, against 0.002 % wanted. Three leave 0.0007 % and
-   0.001 %. The logic runs four, and the whole solve takes 145 bit cycles.
+   0.001 %. The logic runs four, and the whole solve takes 133 bit cycles.
 
 Icarus and the model's parameter reader
    Icarus 13 accepts neither a case statement on strings nor ``string.getc``, and its first reader of the parameter
    file stopped on every line. Names are now compared with ``==`` one by one.
 
 Flow run time
-   The logic maps to about 23,700 cells (261,600 um2 of cells) in the kit's flow, the solve about 16,400 and the
-   13-term encoder about 5,300 of 22,300 generic gates. Detailed routing took 85 of the first run's 107 minutes on
-   two threads, from 7,071 violations in its first iteration to none in its fifth. The flow now takes every core it
-   is given. An encoder that adds one weight per bit cycle, and a smaller solve, are the way to a short flow.
+   The logic first mapped to about 23,700 cells (261,600 um2) and the flow took 38 minutes on 8 threads and 107 on
+   two, most of it in detailed routing. The encoder now adds one weight a bit cycle from the solve's own
+   multiplier, the solve shares one adder for each row of its chord matrix and forms its small products by shifts,
+   and the multiplier is Booth-encoded. That leaves 14,400 cells after synthesis and 15,400 routed (174,500 um2).
+   With abutted cells the row search of pin access took 9 minutes of CPU in global and again in detailed routing,
+   so every cell is padded by one site, which brings each search to half a minute. Metal2 and Metal3 are derated
+   by 0.75 and 0.6 in global routing, which moves vertical wire to Metal4. The flow by itself then takes 18.7
+   minutes on 4 threads (2,830 s of CPU), 10 of them in detailed routing, which makes three full passes before it
+   is clean. The generic abc pass still ran past 9 minutes, so synthesis keeps -noabc. A placement that is not
+   timing driven saved a minute but left pd 2.39 ns after the falling edge, beyond the loop bench's delay sweep.
+
+Late decision in the encoder's adder
+   The first encoder that added one weight a bit cycle took dec into a 29-bit carry chain in the cycle it arrived,
+   and missed setup by 0.74 ns at synthesis (slow corner, 12 ns input delay). Each decision is now registered and
+   added a cycle later, and the code adds the last one as it is reported, so the latency is unchanged.
+
+en synchroniser and the loop decks
+   en passes two registers on the falling edge, so the logic starts every wake-up two bit cycles later, and the
+   first frame begins at 2.3774 us instead of 2.2345 us after the release. The loop, convert and ramp decks had
+   their input steps and their ends placed for the old start, and are shifted by those two cycles.
 
 Model bench
 -----------

@@ -26,8 +26,9 @@ AMPLITUDE = FULL_SCALE / 2 * 10 ** (-1 / 20)
 RAMP_END = 0.41
 RAMP_SAMPLES = math.ceil(64 * CODES * 2 * RAMP_END / FULL_SCALE)
 CALIBRATIONS = 32
-# five points for three terms leave a residual
-LEAST_PER_DECISION = 5
+# the plan gives every decision five points, and a fit of three terms needs four to leave a residual; a circuit far
+# from the design radix, such as the planted Cs fault, may leave only four
+LEAST_PER_DECISION = 4
 
 # stage plan, one entry per pair of bit cycles: what stage a samples in phase 1 (the shorted input, a level in
 # volts or stage b's residue), whether its decision is mid-scale, and the decision forced on stage b at the end of

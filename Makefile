@@ -102,6 +102,7 @@ logic-png: doc/logic_layout.png
 LOGIC_GDS ?= build/flow/work/results/ihp-sg13g2/gull_radix/base/6_final.gds
 doc/logic_layout.png: layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$(LOGIC_GDS) -rd png=$@ -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	$(PYTHON) -c "from PIL import Image; Image.open('$@').convert('RGB').quantize(64).save('$@', optimize=True)"
 
 # the datasheet's curves and table of characteristics from a whole run's folder, outside ci
 RUN ?= build/signoff/gull_radix

@@ -157,20 +157,23 @@ Calibration
 -----------
 
 The comparator's raw offset, before calibration, is what each pair's threshold search in the model bench finds:
-about 0.02 mV at tt and ss_hot and 0.16 mV at ff_hot without mismatch (the resolution of the search), and 0.7 to 5.6 mV over the eight mismatch samples at tt. The redundancy window of +-(2 - beta)/beta Vref, 31 mV at the design radix, absorbs it, and the radices
-are measured on the same decisions, so the offset needs no trim.
+about 0.02 mV at tt, ss_cold and ss_hot and 0.16 mV at ff_hot without mismatch (the resolution of the search), and
+0.7 to 5.6 mV over the eight mismatch samples at tt. The redundancy window of +-(2 - beta)/beta Vref, 31 mV at the
+design radix, absorbs it, and the radices are measured on the same decisions, so the offset needs no trim.
 
-The estimated thermal noise (.noise, sampling and amplifying, 55 to 66 for sampling and 95 to 115 for amplifying uV rms per step referred to the stage input)
-spreads the radix estimate by 0.053 to 0.065 at tt, ss_hot and ff_hot, and 0.049 to 0.054 over the mismatch samples, % (one sigma over 32 seeded calibrations of four repeats each), which the
-model's DNL carries. On the transistors, with no noise, the logic's fixed-point estimate differs from the radix of
-each stage's fitted transfer by 0.0003 to 0.0022 % over the corners, and from its own estimate on the noiseless model of
+The estimated thermal noise (.noise of sampling and amplifying, 46 to 66 uV and 79 to 115 uV rms per step referred
+to the stage input over the corners) spreads the radix estimate by 0.048 to 0.070 % over the corners and 0.054 to
+0.058 % over the mismatch samples (one sigma over 32 seeded calibrations of four repeats each), which the model's
+DNL carries. On the transistors, with no noise, the logic's fixed-point estimate differs from the radix of each
+stage's fitted transfer by 0.0002 to 0.0023 % over the corners, and from its own estimate on the noiseless model of
 the same run's stage fits by 0.0012 % at tt.
 
-In a run of the flow by itself on this revision's logic, the routed logic drives its controls 0.69 to 1.90 ns after the falling clock edge
-(slow and fast libraries). The loop bench was run once at each corner with 0.68 ns and with 1.88 ns on every
-control, the range of the flow's first run on an earlier revision of the logic (``make delay-range``, outside CI,
-on this revision's circuits). Every run met the radix and agreement rows: radix errors 0.0004 to 0.0027 %,
-agreement 0.0007 to 0.0027 %, peak residue of the captures 352 mV against 410.
+The routed logic drives its controls 0.62 to 1.76 ns after the falling clock edge (slow and fast libraries, flow
+bench of the closing run). The loop bench was run once at each corner with 0.6 ns on every control, outside CI
+(``make delay-range DELAY_RANGE=0.6n``), and met the radix and agreement rows: radix errors 0.0001 to 0.0022 %,
+agreement 0.0009 to 0.0019 %. The late end was covered by a run at 1.88 ns on each corner with the logic before
+its encoder and synchroniser changed, which drives the controls the same way: radix errors 0.0004 to 0.0027 %,
+peak residue of the captures 352 mV against 410.
 
 .. figure:: radix_temperature.png
    :width: 70%
@@ -198,10 +201,9 @@ Curves
 Area
 ----
 
-The drawn MDAC core measures 30,684 um2, and the loop holds two. The calibration logic takes 261,606 um2 of
-standard cells (23,734 cells) after the kit's OpenROAD flow; its solve and 13-term encoder dominate, and
-summing the weights as the decisions arrive would remove most of the encoder. The other analog blocks are not drawn
-yet.
+The drawn MDAC core measures 30,684 um2, and the loop holds two. The calibration logic takes 174,487 um2 of
+standard cells (15,387 cells) after the kit's OpenROAD flow (closing run), most of it the solve with its shared
+multiplier. The other analog blocks are not drawn yet.
 
 Limitations
 -----------
@@ -209,13 +211,12 @@ Limitations
 Figures not met, and parts not finished, stand in ``signoff/pending`` with their reasons. At the closing run they
 are:
 
-- The model rows (ENOB, DNL, INL) have no figure at ss_cold: the model bench's stage deck fails there, with its
-  samples after the shorted-input start off the line. The transistor rows at ss_cold are met.
-- Amplify noise is 93 to 136 uV rms (estimate) against the plan's 60 uV; the model's ENOB and DNL include it.
+- Amplify noise is 93 to 136 uV rms (stability bench, estimate from .noise) against the plan's 60 uV; the model's ENOB and DNL include it.
 - The OTA's output offset reaches 8.9 mV at 3 sigma against 8 mV of over-range.
 - At ss_cold the output common mode at the end of amplify sits 8 mV higher while the loop runs free than once it
   converts.
-- Amplify settling to 0.1 mV on the extracted core reaches 58.5 to 60.9 ns at the slow corners against the 60 ns
+- Amplify settling to 0.1 mV on the extracted core reaches 58.5 to 60.8 ns at the slow corners against the 60 ns
   window; the radix absorbs linear incomplete settling.
-- ``en`` has no synchroniser: the host must launch it from the bit clock, as the flow's constraints assume.
+- The stretch rows at 2 MS/s and ENOB of 9.5 bit are missed at some corners (6.86 bit at 2 MS/s at ss_cold, where
+  amplify does not settle in half a 28 MHz cycle).
 - The whole sign-off run exceeds the project's CPU budget, and the logic's flow its time budget.

@@ -73,8 +73,8 @@ holds it is named.
        0.5 LSB.
      - serious
      - Each sequence is captured up to four times (repeat input, default 4) and the decision differences are summed.
-     - logic bench (every repeat count); model bench (dnl 0.34 to 0.40 LSB, dnl_mismatch 0.28 to 0.45 LSB, radix
-       spread 0.049 to 0.065 % with four repeats); cal_cycles 497 of 560
+     - logic bench (every repeat count); model bench (dnl 0.31 to 0.39 LSB, dnl_mismatch 0.34 to 0.42 LSB, radix
+       spread 0.048 to 0.070 % with four repeats); cal_cycles 485 of 560
    * - D6
      - model_agreement at tt with the model's noise on scatters by 0.05 to 0.1 %.
      - serious
@@ -130,9 +130,9 @@ holds it is named.
      - The logic launches every control and samples dec and ph on the falling clock edge; the phases turn over on the
        rising edge; the comparator latches force, force value and mid at its strobe.
      - sequencer test (it caught sel_ext released in the middle of cycle 0); loop benches with the logic in
-       d_cosim; flow (port constraints against the falling edge at 28 MHz, setup slack 3.40 ns, hold
-       0.093 ns); loop bench over the routed delay range, 0.68 to 1.88 ns, at every corner, outside CI (radix
-       errors 0.0004 to 0.0027 %)
+       d_cosim; flow (port constraints against the falling edge at 28 MHz, setup slack 4.29 ns, hold
+       0.082 ns); loop bench at the routed delay range's ends, 0.6 ns and 1.88 ns on every control, at every
+       corner, outside CI (radix errors 0.0001 to 0.0027 %)
    * - S4
      - The power-down bench counts the supply only, while off switches to the references, vcm and the inputs leak
        from those sources at ff_hot.

@@ -260,6 +260,13 @@ Whole-loop stage deck
    about 200 s a deck, so the 16 decks of four corners and eight samples need about 0.9 core-hours at this cost of
    a bit cycle, over the 0.5 that the plan gives the bench.
 
+Planted Cs fault stopped the model bench
+   The first closing run of the 32-cycle plan failed its fault stage: with the Cs array at 7 units over 6 the
+   stage deck gave stage B only four points for decision -1, and the bench, which then asked for five, stopped
+   without a figure, so radix_window_a had no value to fail on. A fit of three terms needs four points to leave a
+   residual, so the bench asks for four again, and the plan still gives five to a circuit near the design radix.
+   On that run's saved deck the fitted radices come out at 2.186 and 2.180.
+
 Layout
 ------
 

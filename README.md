@@ -29,10 +29,8 @@ interleaved. The other blocks are transistor schematics.
 ## Results
 
 The converter's datasheet, `doc/datasheet.rst`, gives its pins, timing, characteristics over corners and curves.
-Every figure below is from the closing sign-off run of this revision (`.ci/run` on a clean clone of c19132f, which
-runs `signoff run` on `signoff/mdac_core.toml` and `signoff/gull_radix.toml`), except the flow's, which that run had
-not reached when this was written (its flow ran on one thread); the flow's figures are from `flow/run.sh` run by
-itself on the same logic. Transistor figures have both MDAC
+Every figure below is from the closing sign-off run of this revision (`.ci/run` on a clean clone of da3807f, which
+runs `signoff run` on `signoff/mdac_core.toml` and `signoff/gull_radix.toml`). Transistor figures have both MDAC
 cores as the extracted layout (capacitance only, parallel fingers merged) and the other blocks as schematics. Model
 figures come from the real-number model with parameters that the model bench measures on those transistors at the
 same corner or mismatch sample, with noise from the .noise estimates. The corners are tt (1.2 V, 27 C), ss_cold (ss,
@@ -40,57 +38,51 @@ same corner or mismatch sample, with noise from the .noise estimates. The corner
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| ENOB, 490 kHz at -1 dBFS, 1 MS/s | 9 bit min | 9.52 | fails | 9.49 | 9.47 | model |
-| DNL | 0.5 LSB | 0.40 | fails | 0.36 | 0.34 | model |
-| INL | 1 LSB | 0.44 | fails | 0.43 | 0.46 | model |
-| ENOB, DNL, INL over 8 mismatch samples at tt | as above | 9.49 to 9.59, 0.28 to 0.45, 0.38 to 0.64 | | | | model |
-| ENOB at 1 MS/s (stretch) | 9.5 bit min | 9.52 | fails | 9.49 | 9.47 | model |
-| ENOB at 2 MS/s, 28 MHz (stretch) | 9 bit min | 9.10 | fails | 8.99 | 9.49 | model |
-| comparator offset before calibration (reported) | | 0.02 (5.6 at most over the samples) | fails | 0.02 | 0.16 | model |
-| radix spread from the noise estimate, 1 sigma (reported) | | 0.053 (0.049 to 0.054 over the samples) | fails | 0.061 | 0.065 | model |
-| radix error of the logic's estimate, stage A | 0.03 % | 0.0014 | 0.0022 | 0.0013 | 0.0003 | loop |
-| radix error of the logic's estimate, stage B | 0.03 % | 0.0007 | 0.0003 | 0.0016 | 0.0013 | loop |
+| ENOB, 490 kHz at -1 dBFS, 1 MS/s | 9 bit min | 9.55 | 9.58 | 9.48 | 9.47 | model |
+| DNL | 0.5 LSB | 0.31 | 0.34 | 0.31 | 0.39 | model |
+| INL | 1 LSB | 0.42 | 0.47 | 0.47 | 0.46 | model |
+| ENOB, DNL, INL over 8 mismatch samples at tt | as above | 9.54 to 9.59, 0.34 to 0.42, 0.36 to 0.43 | | | | model |
+| ENOB at 1 MS/s (stretch) | 9.5 bit min | 9.55 | 9.58 | 9.48, missed | 9.47, missed | model |
+| ENOB at 2 MS/s, 28 MHz (stretch) | 9 bit min | 9.55 | 6.86, missed | 8.96, missed | 9.48 | model |
+| comparator offset before calibration (reported) | | 0.02 (0.7 to 5.6 over the samples) | 0.02 | 0.02 | 0.16 | model |
+| radix spread from the noise estimate, 1 sigma (reported) | | 0.058 (0.054 to 0.058 over the samples) | 0.048 | 0.066 | 0.070 | model |
+| radix error of the logic's estimate, stage A | 0.03 % | 0.0011 | 0.0023 | 0.0013 | 0.0003 | loop |
+| radix error of the logic's estimate, stage B | 0.03 % | 0.0014 | 0.0002 | 0.0016 | 0.0012 | loop |
 | noiseless model against transistors, radix estimates | 0.05 % | 0.0012 | | | | loop |
 | ramp of 16 samples, error from the best-fit line | 1 LSB | 0.505 | | | | ramp |
 | convert, error from the best-fit line | 1 LSB | 0.364 | 0.369 | 0.451 | 0.412 | convert |
 | power at 1 MS/s, supply and references | 1 mW | 0.661 | | | | convert |
-| wake-up, bias and common mode settled | 2 us | | 0.678 | | | wakeup |
-| start-up from a discharged power-down | 2 us | 0.678 | 0.678 | 0.963 | 0.820 | | wakeup |
+| wake-up, bias and common mode settled | 2 us | | 0.535 | | | wakeup |
+| start-up from a discharged power-down | 2 us | 0.678 | 0.535 | 0.963 | 0.820 | wakeup |
 | power-down current, clock running | 5 uA | | | | 3.41 | powerdown |
 | phase margin, differential loop | 60 deg min | 76.2 | 79.1 | 77.9 | 72.4 | stability |
 | phase margin, CMFB loop | 45 deg min | 77.1 | 76.9 | 77.9 | 78.2 | stability |
 | phase margin, booster loops | 45 deg min | 54.5 | 54.7 | 56.8 | 54.0 | stability |
-| phase margin of the drawn core, extracted | 60 deg min | 77.4 | 79.3 | 78.7 | 75.3 | | core |
-| calibration, release to solved | 560 cycles | 497 | | | | logic |
-| first code after wake-up, 14 MHz | 45 us | 36.7 | | | | logic |
+| phase margin of the drawn core, extracted | 60 deg min | 77.4 | 79.3 | 78.7 | 75.3 | core |
+| calibration, release to solved | 560 cycles | 485 | | | | logic |
+| first code after wake-up, 14 MHz | 45 us | 36.0 | | | | logic |
 | failed checks of the logic bench | 0 | 0 | | | | logic |
 | unknown outputs after reset | 0 | 0 | | | | logic |
-| setup slack, slow and fast libraries, 5 % derate, 28 MHz | 0 ns min | 3.40 | | | | flow |
-| hold slack, same | 0 ns min | 0.093 | | | | flow |
+| setup slack, slow and fast libraries, 5 % derate, 28 MHz | 0 ns min | 4.29 | | | | flow |
+| hold slack, same | 0 ns min | 0.082 | | | | flow |
 | routing, antenna and timing-check violations | 0 | 0 | | | | flow |
 
 The project's own rows, in the same run:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| fitted radix of stage A and B, inside the comparator's threshold budget | 1.92 max | 1.8582, 1.8581 | | | | model |
-| bias and common-mode start-up, block bench | 2 us | 0.643 | 1.14 | 0.785 | 0.785 | | block_bias |
+| fitted radix of stage A and B, inside the comparator's threshold budget | 1.92 max | 1.8582, 1.8588 | | | | model |
+| bias and common-mode start-up, block bench | 2 us | 0.643 | 1.14 | 0.785 | 0.785 | block_bias |
 | late decisions, phases with both or neither dac set closed | 0 | | | | 0 | late |
 | late decisions, dec different from the dac | 0 | | | | 0 | late |
 | decisions that resolved after the phase edge | 1 at least | | | | 2 | late |
 
-The model bench fails at ss_cold, so the model rows have no figure there and stand in `signoff/pending`: in its
-stage deck the loop samples that follow the shorted-input start at mid-scale land off the line, which bends stage
-A's fitted transfer for decision +1 and the model's calibration. The same circuits at ss_cold convert within
-0.37 LSB and calibrate within 0.0022 % on transistors (convert and loop benches), so the fault is taken to lie in the
-deck, which lets stage B decide freely where the logic forces that decision.
-
-A unit capacitor moved from Cs to Cf in the layout script fails LVS in the closing run. The other planted faults run
-after the flow there, which had not finished when this was written: a bias without its start-up device failed
-bias_startup in the previous closing run, and a Cs array of 7 units over 6 (radix 2.17, which fails the radix-window
-row) and a sign error in the Newton step (194 failed checks of the logic bench) were each shown once on a copy of
-the tree. The drawn core passes the kit's DRC deck and LVS, and
-its area is 30,684 um2 (191.4 by 160.3 um).
+Every row of the specification is met in that run; the stretch rows at 9.5 bit and at 2 MS/s are missed at the
+corners marked, where amplify at ss_cold does not settle in half a 28 MHz cycle. The planted faults: a bias without
+its start-up device fails bias_startup, a Cs array of 7 units over 6 (fitted radix 2.19) fails radix_window_a, a
+sign error in the Newton step fails logic_failures (194 failed checks), and a unit capacitor moved from Cs to Cf
+in the layout script fails LVS. The drawn core passes the kit's DRC deck and LVS, and its area is 30,684 um2
+(191.4 by 160.3 um). The routed logic takes 174,487 um2 (15,387 cells).
 
 The rows that are not met, and the figures of the plan that are missed, stand with their reasons in
 `signoff/pending`, which CI prints.

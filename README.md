@@ -147,30 +147,29 @@ and `python3 doc/characteristics.py build/signoff/gull_radix --run NAME > doc/ch
 
 ## CPU time
 
-CPU seconds of each run in the closing run, up to eight runs sharing the machine's eight cores. For a deck this is
-ngspice's analysis time, which this build measures as elapsed time, so it reads high on a busy machine; the command
-benches (model, logic) print the CPU time of their child processes. The loop has about 540 devices and runs at 93 to
-110 s per microsecond of transient with the KLU solver. The model bench's failed run at ss_cold printed no CPU time,
-and the flow and the planted faults had not finished when this was written.
+CPU seconds of each run in the closing run (`.ci/run` on a clean clone of da3807f, 54 minutes on this machine's
+eight cores). For a deck this is ngspice's analysis time, which this build measures as elapsed time, so it reads high
+on a busy machine; the command benches (model, logic, flow) print the CPU time of their child processes. The loop has
+about 540 devices and runs at 85 to 110 s per microsecond of transient with the KLU solver.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | samples at tt |
 |---|---|---|---|---|---|
-| ramp, 18.3 us | 1729 | | | | |
-| convert, 8.3 us | 808 | 863 | 769 | 760 | |
-| loop, 8.0 us | 832 | 883 | 762 | 764 | |
-| wakeup, 3.6 us | 324 | 341 | 306 | 311 | |
-| powerdown, 7.2 us | | | | 213 | |
-| late, 3.3 us | | | | 370 | |
-| stability, ac and noise | 2 | 8 | 3 | 1 | |
-| block_bias | 29 | 32 | 30 | 29 | |
-| model | 689 | | 561 | 557 | 8 runs, 314 to 401 |
-| logic | 7 | | | | |
-| core (mdac_core.toml, extracted core) | 12 | 13 | 8 | 10 | |
+| ramp, 18.45 us | 1749 |  |  |  |  |
+| convert, 8.45 us | 819 | 824 | 804 | 817 |  |
+| loop, 8.15 us | 838 | 799 | 773 | 742 |  |
+| wakeup, 3.6 us | 304 | 335 | 300 | 295 |  |
+| powerdown, 7.2 us |  |  |  | 208 |  |
+| late, 3.3 us |  |  |  | 403 |  |
+| stability, ac and noise | 3 | 6 | 3 | 1 |  |
+| block_bias | 33 | 31 | 31 | 30 |  |
+| model | 542 | 565 | 537 | 513 | 8 runs, 294 to 339 |
+| logic | 11 |  |  |  |  |
+| flow (place and route, 4 threads) | 2996 |  |  |  |  |
+| core (mdac_core.toml, extracted core) | 14 | 14 | 9 | 10 |  |
 
-These add up to 14,732 s, 4.09 core-hours, before the flow, the model's run at ss_cold and the faults, against the
-3 core-hours that a two-core machine allows. The model bench alone takes about 1.4 core-hours, against the 0.5
-that the plan leaves it. The logic's flow took 107 minutes on two threads in its first run. Both misses are listed
-in `signoff/pending` (ci_cpu, model_cpu, flow_time).
+The planted faults: bias_no_startup (block_bias) 117 s, cs_array_radix (model) 460 s, newton_sign (logic) 10 s. Simulation adds up to 15,473 s, 4.30 core-hours, against the 3 core-hours that a
+two-core machine allows, and the flow takes 2,996 s more. The model bench takes about 1.3 core-hours of it, against
+the 0.5 that the plan leaves it. These misses are listed in `signoff/pending` (ci_cpu, model_cpu, flow_time).
 
 ## Repository
 

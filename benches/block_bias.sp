@@ -160,5 +160,7 @@ echo "pd_ota_ua = $&pd_ota_ua"
 echo "run_bias_ua = $&run_bias_ua"
 echo "bias_uw = $&bias_uw"
 echo "run_ota_ua = $&run_ota_ua"
+* cpu time of this ngspice run; the analysis time that it prints is elapsed time
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); spice = int(up(os.getppid())[1]); name = open('/proc/%d/comm' % spice).read().strip(); ticks = up(spice); print('spice_cpu_s = %.1f' % ((int(ticks[11]) + int(ticks[12])) / os.sysconf('SC_CLK_TCK')) if name == 'ngspice' else 'spice_cpu_s unread, the shell runs under ' + name)"
 .endc
 .end

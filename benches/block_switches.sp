@@ -461,5 +461,7 @@ echo "short_gate_idle_max_v = $&run_short_gate"
 let points = length(time)
 echo "time_points = $&points"
 rusage time traniter tranpoints rejected
+* cpu time of this ngspice run; the analysis time that it prints is elapsed time
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); spice = int(up(os.getppid())[1]); name = open('/proc/%d/comm' % spice).read().strip(); ticks = up(spice); print('spice_cpu_s = %.1f' % ((int(ticks[11]) + int(ticks[12])) / os.sysconf('SC_CLK_TCK')) if name == 'ngspice' else 'spice_cpu_s unread, the shell runs under ' + name)"
 .endc
 .end

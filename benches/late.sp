@@ -238,5 +238,7 @@ echo "idle_dac_gate_max_v = $&idle_gate_max"
 echo "mid_enable_max_v = $&mid_enable_max"
 echo "strobe_to_phase_ns = $&strobe_to_phase_min"
 rusage time traniter tranpoints rejected
+* cpu time of this ngspice run; the analysis time that it prints is elapsed time
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); spice = int(up(os.getppid())[1]); name = open('/proc/%d/comm' % spice).read().strip(); ticks = up(spice); print('spice_cpu_s = %.1f' % ((int(ticks[11]) + int(ticks[12])) / os.sysconf('SC_CLK_TCK')) if name == 'ngspice' else 'spice_cpu_s unread, the shell runs under ' + name)"
 .endc
 .end

@@ -30,5 +30,7 @@ let common_ua = -common_current*1e6
 let inputs_ua = -(inputp_current+inputn_current)*1e6
 let idd_ua = abs(supply_ua)+abs(refpos_ua)+abs(refneg_ua)+abs(common_ua)+abs(inputp_current*1e6)+abs(inputn_current*1e6)
 print supply_ua refpos_ua refneg_ua common_ua inputs_ua idd_ua
+* cpu time of this ngspice run; the analysis time that it prints is elapsed time
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); spice = int(up(os.getppid())[1]); name = open('/proc/%d/comm' % spice).read().strip(); ticks = up(spice); print('spice_cpu_s = %.1f' % ((int(ticks[11]) + int(ticks[12])) / os.sysconf('SC_CLK_TCK')) if name == 'ngspice' else 'spice_cpu_s unread, the shell runs under ' + name)"
 .endc
 .end

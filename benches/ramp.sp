@@ -45,5 +45,7 @@ let p2e = v(xdut.p2e)
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
 wrdata waves.txt input a_bottom b_bottom a_out b_out p1e p2e p1 p2
+* cpu time of this ngspice run; the analysis time that it prints is elapsed time
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); spice = int(up(os.getppid())[1]); name = open('/proc/%d/comm' % spice).read().strip(); ticks = up(spice); print('spice_cpu_s = %.1f' % ((int(ticks[11]) + int(ticks[12])) / os.sysconf('SC_CLK_TCK')) if name == 'ngspice' else 'spice_cpu_s unread, the shell runs under ' + name)"
 .endc
 .end

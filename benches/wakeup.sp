@@ -32,5 +32,7 @@ let b_common = (v(xdut.b_op)+v(xdut.b_on))/2
 let p1e = v(xdut.p1e)
 let p2e = v(xdut.p2e)
 wrdata waves.txt powerdown vbn vbp vbnc vbpc vcmi vcmfb a_common b_common p1e p2e
+* cpu time of this ngspice run; the analysis time that it prints is elapsed time
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); spice = int(up(os.getppid())[1]); name = open('/proc/%d/comm' % spice).read().strip(); ticks = up(spice); print('spice_cpu_s = %.1f' % ((int(ticks[11]) + int(ticks[12])) / os.sysconf('SC_CLK_TCK')) if name == 'ngspice' else 'spice_cpu_s unread, the shell runs under ' + name)"
 .endc
 .end

@@ -1,8 +1,9 @@
 """CPU seconds of every run of a sign-off run folder, by bench and corner.
 
-A deck's run.log holds ngspice's analysis time, which this build measures as elapsed time, so it reads high on a
-busy machine. A command bench (model, logic, flow) prints its own cpu_s, the CPU time of its child processes. The
-flow is place and route, not simulation, so its time is totalled apart.
+Every deck ends by printing spice_cpu_s, the user and system time of its own ngspice process, because the analysis
+time that ngspice prints is elapsed time in this build and reads high on a busy machine. A command bench (model,
+logic, flow) prints its own cpu_s, the CPU time of its child processes. The flow is place and route, not
+simulation, so its time is totalled apart.
 """
 
 import argparse
@@ -10,7 +11,8 @@ import pathlib
 import re
 import sys
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.MULTILINE)
+# ngspice's shell command drops the blanks around the equals sign
+DECK = re.compile(r"^spice_cpu_s\s*=\s*(\S+)", re.MULTILINE)
 COMMAND = re.compile(r"^cpu_s = (\S+)", re.MULTILINE)
 NOT_SIMULATION = {"flow"}
 
@@ -19,34 +21,31 @@ class CpuError(ValueError):
     pass
 
 
-def analysis_seconds(log):
-    """The last analysis time that ngspice printed in one run.log."""
+def single_figure(log, pattern, name):
     try:
         text = log.read_text(errors="replace")
     except OSError as error:
         raise CpuError(f"{log}: {error.strerror}") from None
-    found = ANALYSIS.findall(text)
-    if not found:
-        raise CpuError(f"{log}: no analysis time was printed")
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise CpuError(f"{log}: expected one {name} figure, found {len(found)}")
     try:
-        return float(found[-1])
+        seconds = float(found[0])
     except ValueError:
-        raise CpuError(f"{log}: unreadable analysis time {found[-1]!r}") from None
+        raise CpuError(f"{log}: unreadable {name} {found[0]!r}") from None
+    if not seconds >= 0:
+        raise CpuError(f"{log}: {name} of {found[0]!r}")
+    return seconds
 
 
 def command_seconds(log):
     """The cpu_s figure that a command bench printed in its command.log."""
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise CpuError(f"{log}: {error.strerror}") from None
-    found = COMMAND.findall(text)
-    if len(found) != 1:
-        raise CpuError(f"{log}: expected one cpu_s figure, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise CpuError(f"{log}: unreadable cpu_s {found[0]!r}") from None
+    return single_figure(log, COMMAND, "cpu_s")
+
+
+def deck_seconds(log):
+    """The spice_cpu_s figure that a deck printed at its end in its run.log."""
+    return single_figure(log, DECK, "spice_cpu_s")
 
 
 def logs(folder):
@@ -63,7 +62,7 @@ def logs(folder):
 
 
 def read(log):
-    return analysis_seconds(log) if log.name == "run.log" else command_seconds(log)
+    return deck_seconds(log) if log.name == "run.log" else command_seconds(log)
 
 
 def table(folder):

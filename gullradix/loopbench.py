@@ -118,7 +118,7 @@ def settling(record):
 
 def cpu_rate(folder, simulated):
     """CPU seconds per microsecond of transient, from the analysis time that ngspice's rusage wrote to run.log."""
-    return cpu.analysis_seconds(folder / "run.log") / (simulated * 1e6)
+    return cpu.deck_seconds(folder / "run.log") / (simulated * 1e6)
 
 
 def cycle0_errors(conversions, offset=0.0):

@@ -47,7 +47,7 @@ def ideal_record(folder, inputs, gain_a=1.85, step_a=0.351, gain_b=1.86, step_b=
         for index in order:
             stream.write(" ".join(f"{number:.12e}" for number in [times[index], *columns[index]]) + "\n")
     (folder / "logic.log").write_text("\n".join(lines) + "\n")
-    (folder / "run.log").write_text("Total analysis time (seconds) = 100.0\n")
+    (folder / "run.log").write_text("spice_cpu_s=100.0\n")
 
 
 class LoopBench(unittest.TestCase):
@@ -109,7 +109,7 @@ class WakeBench(unittest.TestCase):
             for row in zip(time, powerdown, flat, gate, flat, flat, reference, flat, common, flat + 0.3,
                            p1e, p2e):
                 stream.write(" ".join(f"{number:.9e}" for number in row) + "\n")
-        (folder / "run.log").write_text("Total analysis time (seconds) = 60.0\n")
+        (folder / "run.log").write_text("spice_cpu_s=60.0\n")
         (folder / "logic.log").write_text(f"wake 1500.0\nselect {self.FIRST_FRAME * 1e9:.3f}\n")
 
     def figures(self, folder):

@@ -16,11 +16,11 @@ class Cpu(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp())
 
-    def test_last_analysis_time_of_each_run(self):
-        run_log(self.folder / "spec" / "convert" / "tt", "Total analysis time (seconds) = 12.5\n"
-                "Total analysis time (seconds) = 812.25\n")
-        run_log(self.folder / "spec" / "convert" / "ff_hot", "Total analysis time (seconds) = 600\n")
-        run_log(self.folder / "faults" / "bias" / "spec" / "block_bias" / "tt", "Total analysis time (seconds) = 30\n")
+    def test_process_cpu_of_each_run(self):
+        run_log(self.folder / "spec" / "convert" / "tt", "Total analysis time (seconds) = 990.5\n"
+                "spice_cpu_s=812.25\n")
+        run_log(self.folder / "spec" / "convert" / "ff_hot", "spice_cpu_s=600\n")
+        run_log(self.folder / "faults" / "bias" / "spec" / "block_bias" / "tt", "spice_cpu_s=30\n")
         runs = cpu.table(self.folder)
         self.assertEqual(runs[("convert", "tt")], 812.25)
         self.assertEqual(runs[("convert", "ff_hot")], 600.0)
@@ -42,7 +42,7 @@ class Cpu(unittest.TestCase):
         self.assertIn("flow: 900 s", printed.getvalue())
 
     def test_missing_figure_is_listed_and_fails(self):
-        run_log(self.folder / "spec" / "convert" / "tt", "Total analysis time (seconds) = 100\n")
+        run_log(self.folder / "spec" / "convert" / "tt", "spice_cpu_s=100\n")
         folder = self.folder / "spec" / "model" / "ss_cold"
         folder.mkdir(parents=True)
         (folder / "command.log").write_text("model bench failed\n")
@@ -68,13 +68,22 @@ class Cpu(unittest.TestCase):
                 with self.assertRaises(cpu.CpuError):
                     cpu.table(folder.parents[2])
 
-    def test_run_without_analysis_time_fails(self):
-        run_log(self.folder / "spec" / "ramp" / "tt", "ngspice stopped: timestep too small\n")
-        with self.assertRaises(cpu.CpuError):
-            cpu.table(self.folder)
+    def test_run_without_cpu_time_fails(self):
+        for text in ("ngspice stopped: timestep too small\n", "Total analysis time (seconds) = 12.5\n",
+                     "spice_cpu_s unread, the shell runs under bash\n", "spice_cpu_s=3\nspice_cpu_s=4\n",
+                     "spice_cpu_s=-2\n"):
+            with self.subTest(text=text):
+                folder = pathlib.Path(tempfile.mkdtemp())
+                run_log(folder / "spec" / "ramp" / "tt", text)
+                with self.assertRaises(cpu.CpuError):
+                    cpu.table(folder)
+
+    def test_blanks_around_the_equals_sign(self):
+        run_log(self.folder / "spec" / "late" / "ff_hot", "spice_cpu_s = 403.5\n")
+        self.assertEqual(cpu.table(self.folder)[("late", "ff_hot")], 403.5)
 
     def test_garbled_time_and_empty_folder_fail(self):
-        run_log(self.folder / "spec" / "ramp" / "tt", "Total analysis time (seconds) = 1.2.3\n")
+        run_log(self.folder / "spec" / "ramp" / "tt", "spice_cpu_s=1.2.3\n")
         with self.assertRaises(cpu.CpuError):
             cpu.table(self.folder)
         with self.assertRaises(cpu.CpuError):

@@ -396,4 +396,23 @@ Analysis time is elapsed time
    ngspice's 'Total analysis time' in this build is elapsed time: one stage deck read 294 s alone and 941 s with
    the machine loaded. The CPU table of a whole run prints it for every deck, so it reads high when many runs share
    the machine, which may explain the quarter by which two whole runs on the same netlists differed. The command
-   benches print their own cpu_s, the CPU time of their child processes.
+   benches print their own cpu_s, the CPU time of their child processes. Every deck now ends by printing
+   spice_cpu_s, the user and system time of its own ngspice process read from /proc, and the CPU table totals that.
+   On a machine shared with one busy loop, a short deck printed 10.5 s of analysis time for 5.3 s of CPU. In the
+   model bench of the closing run of da3807f, the stage decks' analysis times added up to 11 % more than their CPU
+   time, with eight runs on eight cores.
+
+Integration method and tolerances of the stage deck
+   The stage deck at tt was run by itself with four changes, and its fitted transfers compared with the plain run
+   (269.9 s of CPU, 7,679 time points). Trapezoidal integration took 199.6 s and 5,607 points, but moved residues by
+   up to 463 uV and the fitted radix of stage B by 0.020 %, four times what the plan allows between a setting and
+   its half, so the decks stay on gear. A maximum gear order of 3 took exactly the same time points. vntol 1e-5 and
+   abstol 1e-11 saved less than 1 % of the Newton iterations, since reltol sets the convergence of the PSP devices.
+   A Verilator build of the model at -O0 took 5.5 s less to compile, and its slow-ramp run 16 s more, so the build
+   stays at -Os.
+
+Looser tolerance in the wake-up wait
+   No figure of the loop, convert and ramp decks reads the first 2.38 us, which the logic spends in its wake-up
+   wait, so a looser reltol there would not move them. ngspice's option command does not reach a transient that a
+   stop condition has paused: an RC test resumed at reltol 1e-6 after 10 us at 1e-1 took 104 points in its second
+   half against 941 with 1e-6 throughout. The decks keep one set of tolerances.

@@ -37,7 +37,9 @@ Decoding
 
 Wake-up and calibration
    Power-down ties every capacitor plate and bias line to a rail. After release the logic waits 28 bit cycles
-   (2 us at 14 MHz, 56 cycles at 28 MHz), shorts the input to VCM and runs four kinds of 20-cycle capture: the
+   (2 us at 14 MHz, 56 cycles at 28 MHz) with stage A sampling the input in every cycle but the last, so that the
+   loop cannot latch at the rails while the bias settles. It then shorts the input to VCM and runs four kinds of
+   20-cycle capture: the
    first decision forced low and high (stage A), and the second forced low and high with stage A at mid-scale
    (stage B). Each kind is captured four times by default (``repeats`` 1 to 4). Each capture starts in phase 1.
    The differences of the decisions are summed per index, and the two equations ``sum(S_j[n] w_n) = 0`` are
@@ -212,9 +214,8 @@ Figures not met, and parts not finished, stand in ``signoff/pending`` with their
 are:
 
 - Amplify noise is 93 to 136 uV rms (stability bench, estimate from .noise) against the plan's 60 uV; the model's ENOB and DNL include it.
-- The OTA's output offset reaches 8.9 mV at 3 sigma against 8 mV of over-range.
-- At ss_cold the output common mode at the end of amplify sits 8 mV higher while the loop runs free than once it
-  converts.
+- The OTA's output offset reaches 8.9 mV at 3 sigma on the schematic (10.8 mV on the drawn core's devices) against
+  8 mV of over-range.
 - Amplify settling to 0.1 mV on the extracted core reaches 58.5 to 60.8 ns at the slow corners against the 60 ns
   window; the radix absorbs linear incomplete settling.
 - The stretch rows at 2 MS/s and ENOB of 9.5 bit are missed at some corners (6.86 bit at 2 MS/s at ss_cold, where

@@ -198,3 +198,27 @@ Nothing was simulated for the review itself. Each case was then repaired and cov
      - stability bench (booster_phase_margin, 54.0 to 56.8 degrees over the corners); OTA block bench (settling to
        10 uV within 43 to 57 ns)
 
+
+Change to the wake-up sequence
+------------------------------
+
+A case found in the wake-up bench, not by a review, changed the logic's wake-up wait. The case and its cover are
+kept here with the others; the change has not had a review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss_cold, with the input deselected in the wake-up wait, stage A leaves 463 mV two cycles after the
+       release, beyond the 409 mV fixed point of the loop's map, and the free-running loop latches with both OTAs
+       at the rails until the first frame; the output common mode then steps by 8 mV when conversions start.
+     - minor
+     - Stage A samples the input in every cycle of the wait but the last, so the first frame still starts on the
+       rising edge of sel_ext.
+     - wakeup bench (step_a_common_mv and step_b_common_mv at every corner); logic bench and the sequencer test

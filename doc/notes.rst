@@ -79,6 +79,21 @@ Bias start-up overshoot
    1 us. It is now 0.3/0.13 um. The vcmi follower leaked 0.43 uA in power-down at ff_hot until its drain was hung
    from the internal power-down rail.
 
+OTA offset against the 8 mV budget
+   Over the 8 fixed seeds at tt the OTA output offset is 8.91 mV at 3 sigma on the schematic and 10.8 mV on the
+   devices of the drawn core, whose different device order gives each seed other draws; with 8 seeds the figure
+   scatters by about a quarter. block_ota builds its OTA from the ota and mdac_array subcircuits, so it simulates the
+   schematic even through signoff/gull_radix.toml. Each device's threshold, mobility, length and width were moved
+   alone at tt and weighted by the kit's mismatch sigma for that device, which gives 9.5 mV and reproduces each seed
+   within 0.2 mV. The fold-node sinks carry 49 % of the variance, the input pair 34 % and the booster mirrors 14 %.
+   Most of the pair's share is the kit's length mismatch of 2 nm per instance, which does not shrink with width and
+   at L = 0.15 um outweighs the threshold term. Longer sinks (105/1 um) gave 8.15 mV with unchanged settling at the
+   ss corners, but their doubled gate capacitance at the cmfb node halved the cmfb bandwidth and raised the
+   common-mode sigma from 6.4 to 8.9 mV. Wider sinks (210/1 um, 7.90 mV) load the fold node, a longer pair
+   (200/0.18 um with the longer sinks, 6.29 mV) has less gm, and longer booster mirrors (1/4 um, 7.72 mV) add a slow
+   booster doublet. These cost 2.5 to 17.5 ns of settling at ss_cold and ss_hot, where the drawn core has no margin
+   left, so none was kept.
+
 Switch block
 ------------
 
@@ -189,6 +204,20 @@ Sampling instant inside the top-plate switch's turn-off
 Quantisation hidden by evenly spaced levels
    The first convert levels were 96 LSB apart, so every level had the same quantisation error and the line fit
    removed it (0.004 LSB). The levels are now spaced by fractions of an LSB.
+
+Free-running loop latched in the wake-up wait
+   The 8 mV step of the output common mode at ss_cold was not a common-mode error of the switch block. With its
+   input deselected in the wait, stage A left 463 mV in the second cycle after the release, while bias and cmfb were
+   still settling. This is beyond the 409 mV fixed point of the loop's map, so the residue grew until both OTAs sat
+   at 1.03 V differential with every decision at 1, until the first frame's input sample. With only the booster
+   release returned to its first-cut form the loop stayed in range (step 0.07 mV), and with the dac decode, the
+   short's second release or the mid-ready gating returned alone it latched (-7.69 mV each). Holding the input short
+   through the wait left the shorted plates' common mode drifting near 0.7 V and gave -3.48 mV. The same with NMOS
+   resting the shorted plates at vcm gave 0.22 mV, at four more devices that act in every gap. Stage A now samples
+   the input through the wait, except in its last cycle, which gives 0.51 mV (wakeup, ss_cold, run by itself) and
+   moves vbp and vcmi by less than 0.7 mV when conversions start. The co-simulation log reports a select only once
+   calibrating or ready is set. The loop still runs free during the solve, and the first frame's input sample ends
+   any latch there.
 
 Calibration logic
 -----------------

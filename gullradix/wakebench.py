@@ -7,9 +7,7 @@ common-mode references that the bias makes, vcmi and vcmfb, are bias lines and a
 within 1 % of their level.
 
 Each line is judged against its level in the last sampled cycle before the logic starts its first frame, and must
-have settled at least MARGIN before that frame. The sampled levels move again once conversions start, because the
-switching pattern changes what the sampling instant sees (8 mV on the output common mode at ss_cold); that step is
-printed apart and is not wake-up settling.
+have settled at least MARGIN before that frame. The step of each sampled level once conversions run is printed apart.
 """
 
 import argparse

@@ -174,11 +174,17 @@ module gull_radix_logic (
                     state      <= WAKE;
                 end
 
+                // Stage A samples the input through the wait. A loop left free can carry a residue past the
+                // fixed point of its map and then stays latched with both outputs at the rails, which moves the
+                // output common mode. sel_ext drops for the last cycle, so that the first frame starts on its edge.
                 WAKE: begin
-                    if (wait_count > 6'd1)
+                    if (wait_count > 6'd1) begin
                         wait_count <= wait_count - 6'd1;
-                    else
-                        state <= ALIGN;
+                        sel_ext    <= 1'b1;
+                    end else begin
+                        state   <= ALIGN;
+                        sel_ext <= 1'b0;
+                    end
                 end
 
                 // launch on a phase 2 cycle, so that cycle 0 of every frame is a phase 1 cycle

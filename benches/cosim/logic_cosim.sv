@@ -37,7 +37,14 @@ module logic_cosim (
     end
 
     always @(negedge pd) $fdisplay(log_file, "wake %0.3f", $realtime);
-    always @(posedge sel_ext) $fdisplay(log_file, "select %0.3f", $realtime);
+    // the input is also selected through the wake-up wait, which starts no frame
+    realtime selected;
+    always @(posedge sel_ext) begin
+        selected = $realtime;
+        #1;
+        if (calibrating || ready)
+            $fdisplay(log_file, "select %0.3f", selected);
+    end
     always @(posedge ready) $fdisplay(log_file, "ready %0.3f", $realtime);
 
     function automatic string bits(input logic [19:0] value, input int count);

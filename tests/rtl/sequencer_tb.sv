@@ -51,7 +51,8 @@ module sequencer_tb;
 
         // the cycle that starts now samples the input when sel_ext is high
         sampled_zero = zero;
-        if (sel_ext && !sampled_ext) begin
+        // the input is also selected through the wake-up wait, before calibrating or ready rises
+        if (sel_ext && !sampled_ext && (calibrating || ready)) begin
             if (ph !== 1'b0) fail("a frame starts on a phase 2 cycle");
             frame_cycle = 0;
             if (first_capture_cycle < 0) first_capture_cycle = cycle_count;

@@ -217,7 +217,8 @@ are:
 - The OTA's output offset reaches 8.9 mV at 3 sigma on the schematic (10.8 mV on the drawn core's devices) against
   8 mV of over-range.
 - Amplify settling to 0.1 mV on the extracted core reaches 58.5 to 60.8 ns at the slow corners against the 60 ns
-  window; the radix absorbs linear incomplete settling.
+  window, and 61.6 ns at ss_hot with the cascode fingers simulated apart; the radix absorbs linear incomplete
+  settling.
 - The stretch rows at 2 MS/s and ENOB of 9.5 bit are missed at some corners (6.86 bit at 2 MS/s at ss_cold, where
   amplify does not settle in half a 28 MHz cycle).
 - The whole sign-off run exceeds the project's CPU budget, and the logic's flow its time budget.

@@ -321,6 +321,21 @@ Extracted fingers
    loop benches simulate the extraction with parallel fingers merged into multi-finger devices (gullradix.merge),
    with every capacitance that Magic extracted.
 
+Settling of the drawn core
+   A step copy of the drawn core (one sampling and one amplify phase, 0.39 V at the output, next stage as load) on
+   Magic's flat extraction settled to 0.1 mV in 58.7 ns at ss_cold and 58.5 ns at ss_hot, against 50.4 ns for the
+   schematic. Each top plate carries about 140 fF of wiring, 35 fF of it to the other plate, but a row gap of
+   9.6 um that cut this coupling to 25 fF gained only 0.1 to 0.4 ns. The time is lost to an overshoot of about
+   0.4 mV that decays with about 9 ns, from the boosters driving the NMOS cascode gates. The kit's PSP model gives a
+   14-finger device about 12 % less gate capacitance than 14 single fingers (192 against 218 fF at ss_cold in an ac
+   run), so the schematic and the merged extraction that the loop decks simulate show little of it: with only the
+   cascode fingers kept apart the merged core settles in 58.2 ns instead of 49.2 ns, and convert at ss_hot in
+   61.6 ns. A bias 33 % higher gave 47.2 and 47.7 ns, and twice the booster current on top of it 43.0 and 41.6 ns
+   (convert 49.4 ns and 0.367 LSB at ss_hot), but that convert at ss_cold stopped on a too small time step at
+   8.23 us and the power at tt rose from 0.661 to 0.884 mW. Neither was kept, for want of a run at every corner
+   and of every bench with the new bias. Keeping the cascode fingers apart in every loop deck would cost about half
+   as much CPU again.
+
 Simulation
 ----------
 

@@ -96,7 +96,7 @@ xmid_dp mid_ready dp vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum
 xmid_dn mid_ready dn vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum
 xmid_dacp mid_ready dacp_enable vss vss sg13_lv_nmos w=0.3u l=0.13u  ; overrides the weak pull-up
 xmid_dacn mid_ready dacn_enable vss vss sg13_lv_nmos w=0.3u l=0.13u  ; as xmid_dacp
-xmid_bar_on mid_ready_bar mid_ready awake vdd sg13_lv_pmos w=1u l=0.13u  ; small inverter, drives only xmid_on
+xmid_bar_on mid_ready_bar mid_ready awake vdd sg13_lv_pmos w=1u l=0.13u  ; small inverter, drives only the gates of xmid_on and xmid_off2
 xmid_bar_off mid_ready_bar mid_ready vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as xmid_bar_on
 xmid_on mid_enable mid_ready_bar flip_enable vdd sg13_lv_pmos w=4u l=0.13u  ; mid short gate within 1 ns
 xmid_off1 mid_enable p2b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small

@@ -167,15 +167,16 @@ The estimated thermal noise (.noise of sampling and amplifying, 46 to 66 uV and 
 to the stage input over the corners) spreads the radix estimate by 0.048 to 0.070 % over the corners and 0.054 to
 0.058 % over the mismatch samples (one sigma over 32 seeded calibrations of four repeats each), which the model's
 DNL carries. On the transistors, with no noise, the logic's fixed-point estimate differs from the radix of each
-stage's fitted transfer by 0.0002 to 0.0023 % over the corners, and from its own estimate on the noiseless model of
+stage's fitted transfer by 0.0007 to 0.0027 % over the corners, and from its own estimate on the noiseless model of
 the same run's stage fits by 0.0012 % at tt.
 
-The routed logic drives its controls 0.62 to 1.76 ns after the falling clock edge (slow and fast libraries, flow
+The routed logic drives its controls 0.63 to 1.77 ns after the falling clock edge (slow and fast libraries, flow
 bench of the closing run). The loop bench was run once at each corner with 0.6 ns on every control, outside CI
-(``make delay-range DELAY_RANGE=0.6n``), and met the radix and agreement rows: radix errors 0.0001 to 0.0022 %,
-agreement 0.0009 to 0.0019 %. The late end was covered by a run at 1.88 ns on each corner with the logic before
-its encoder and synchroniser changed, which drives the controls the same way: radix errors 0.0004 to 0.0027 %,
-peak residue of the captures 352 mV against 410.
+(``make delay-range DELAY_RANGE=0.6n``) with the logic before its wake-up wait selected the input, which leaves the
+captures unchanged, and met the radix and agreement rows: radix errors 0.0001 to 0.0022 %, agreement 0.0009 to
+0.0019 %. The late end was covered by a run at 1.88 ns on each corner with the logic before its encoder and
+synchroniser changed, which drives the controls the same way: radix errors 0.0004 to 0.0027 %, peak residue of the
+captures 352 mV against 410.
 
 .. figure:: radix_temperature.png
    :width: 70%
@@ -203,8 +204,8 @@ Curves
 Area
 ----
 
-The drawn MDAC core measures 30,684 um2, and the loop holds two. The calibration logic takes 174,487 um2 of
-standard cells (15,387 cells) after the kit's OpenROAD flow (closing run), most of it the solve with its shared
+The drawn MDAC core measures 30,684 um2, and the loop holds two. The calibration logic takes 176,425 um2 of
+standard cells (15,618 cells) after the kit's OpenROAD flow (closing run), most of it the solve with its shared
 multiplier. The other analog blocks are not drawn yet.
 
 Limitations

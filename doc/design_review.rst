@@ -23,7 +23,7 @@ holds it is named.
      - In captures 3 and 4 the comparator latches mid at the first strobe, so stage A amplifies the shorted input
        with its Cs bottom plates shorted p to n (a differential dac of zero) and stage B starts near zero.
      - sequencer test (stage A at mid-scale in kinds 3 and 4); loop bench, peak residue of the captures 351 mV
-       against 410 mV at every corner; radix_a and radix_b, the logic's estimate 0.0003 to 0.0022 % in the closing run
+       against 410 mV at every corner; radix_a and radix_b, the logic's estimate 0.0007 to 0.0027 % in the closing run
    * - R2
      - Mid-rail transmission gates at ss, -40 C, 1.08 V do not conduct (NMOS Vth 0.55 V plus body effect against
        0.54 V of drive).
@@ -130,8 +130,8 @@ holds it is named.
      - The logic launches every control and samples dec and ph on the falling clock edge; the phases turn over on the
        rising edge; the comparator latches force, force value and mid at its strobe.
      - sequencer test (it caught sel_ext released in the middle of cycle 0); loop benches with the logic in
-       d_cosim; flow (port constraints against the falling edge at 28 MHz, setup slack 4.29 ns, hold
-       0.082 ns); loop bench at the routed delay range's ends, 0.6 ns and 1.88 ns on every control, at every
+       d_cosim; flow (port constraints against the falling edge at 28 MHz, setup slack 4.08 ns, hold
+       0.092 ns); loop bench at the routed delay range's ends, 0.6 ns and 1.88 ns on every control, at every
        corner, outside CI (radix errors 0.0001 to 0.0027 %)
    * - S4
      - The power-down bench counts the supply only, while off switches to the references, vcm and the inputs leak

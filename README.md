@@ -29,7 +29,7 @@ interleaved. The other blocks are transistor schematics.
 ## Results
 
 The converter's datasheet, `doc/datasheet.rst`, gives its pins, timing, characteristics over corners and curves.
-Every figure below is from the closing sign-off run of this revision (`.ci/run` on a clean clone of da3807f, which
+Every figure below is from the closing sign-off run of this revision (`.ci/run` on a clean clone of 52978ab, which
 runs `signoff run` on `signoff/mdac_core.toml` and `signoff/gull_radix.toml`). Transistor figures have both MDAC
 cores as the extracted layout (capacitance only, parallel fingers merged) and the other blocks as schematics. Model
 figures come from the real-number model with parameters that the model bench measures on those transistors at the
@@ -46,14 +46,14 @@ same corner or mismatch sample, with noise from the .noise estimates. The corner
 | ENOB at 2 MS/s, 28 MHz (stretch) | 9 bit min | 9.55 | 6.86, missed | 8.96, missed | 9.48 | model |
 | comparator offset before calibration (reported) | | 0.02 (0.7 to 5.6 over the samples) | 0.02 | 0.02 | 0.16 | model |
 | radix spread from the noise estimate, 1 sigma (reported) | | 0.058 (0.054 to 0.058 over the samples) | 0.048 | 0.066 | 0.070 | model |
-| radix error of the logic's estimate, stage A | 0.03 % | 0.0011 | 0.0023 | 0.0013 | 0.0003 | loop |
-| radix error of the logic's estimate, stage B | 0.03 % | 0.0014 | 0.0002 | 0.0016 | 0.0012 | loop |
+| radix error of the logic's estimate, stage A | 0.03 % | 0.0013 | 0.0020 | 0.0007 | 0.0015 | loop |
+| radix error of the logic's estimate, stage B | 0.03 % | 0.0008 | 0.0007 | 0.0027 | 0.0011 | loop |
 | noiseless model against transistors, radix estimates | 0.05 % | 0.0012 | | | | loop |
 | ramp of 16 samples, error from the best-fit line | 1 LSB | 0.505 | | | | ramp |
 | convert, error from the best-fit line | 1 LSB | 0.364 | 0.369 | 0.451 | 0.412 | convert |
 | power at 1 MS/s, supply and references | 1 mW | 0.661 | | | | convert |
-| wake-up, bias and common mode settled | 2 us | | 0.535 | | | wakeup |
-| start-up from a discharged power-down | 2 us | 0.678 | 0.535 | 0.963 | 0.820 | wakeup |
+| wake-up, bias and common mode settled | 2 us | | 0.821 | | | wakeup |
+| start-up from a discharged power-down | 2 us | 0.820 | 0.821 | 0.821 | 0.677 | wakeup |
 | power-down current, clock running | 5 uA | | | | 3.41 | powerdown |
 | phase margin, differential loop | 60 deg min | 76.2 | 79.1 | 77.9 | 72.4 | stability |
 | phase margin, CMFB loop | 45 deg min | 77.1 | 76.9 | 77.9 | 78.2 | stability |
@@ -63,8 +63,8 @@ same corner or mismatch sample, with noise from the .noise estimates. The corner
 | first code after wake-up, 14 MHz | 45 us | 36.0 | | | | logic |
 | failed checks of the logic bench | 0 | 0 | | | | logic |
 | unknown outputs after reset | 0 | 0 | | | | logic |
-| setup slack, slow and fast libraries, 5 % derate, 28 MHz | 0 ns min | 4.29 | | | | flow |
-| hold slack, same | 0 ns min | 0.082 | | | | flow |
+| setup slack, slow and fast libraries, 5 % derate, 28 MHz | 0 ns min | 4.08 | | | | flow |
+| hold slack, same | 0 ns min | 0.092 | | | | flow |
 | routing, antenna and timing-check violations | 0 | 0 | | | | flow |
 
 The project's own rows, in the same run:
@@ -82,7 +82,7 @@ corners marked, where amplify at ss_cold does not settle in half a 28 MHz cycle.
 its start-up device fails bias_startup, a Cs array of 7 units over 6 (fitted radix 2.19) fails radix_window_a, a
 sign error in the Newton step fails logic_failures (194 failed checks), and a unit capacitor moved from Cs to Cf
 in the layout script fails LVS. The drawn core passes the kit's DRC deck and LVS, and its area is 30,684 um2
-(191.4 by 160.3 um). The routed logic takes 174,487 um2 (15,387 cells).
+(191.4 by 160.3 um). The routed logic takes 176,425 um2 (15,618 cells).
 
 The rows that are not met, and the figures of the plan that are missed, stand with their reasons in
 `signoff/pending`, which CI prints.
@@ -110,16 +110,19 @@ after them, and its bench was run again at ss_cold and ff_hot only, where the bo
 | bias | 29 MOS | settling after release, block_bias in the closing run (us) | 0.64 | 1.14 | 0.79 | 0.79 |
 
 The OTA block bench settles the schematic core through the bench's own switches, so the loop benches'
-figure on the extracted core (above, and 60.3 and 60.9 ns in the loop bench at ss_cold and ss_hot) is the one that
+figure on the extracted core (above, and 60.3 and 60.8 ns in the loop bench at ss_cold and ss_hot) is the one that
 counts. It reaches the 60 ns window at the slow corners, because the drawn core adds about 140 fF on each top plate
 and lowers the feedback factor. Linear incomplete settling is a gain error that the radix absorbs, and the convert
-row holds at 0.45 LSB, but the margin is gone, so the figure is listed.
+row holds at 0.45 LSB, but the margin is gone, so the figure is listed. The loop decks merge the drawn core's
+parallel fingers, and the kit's PSP model gives a multi-finger device about 12 % less gate capacitance than its
+single fingers; with the NMOS cascode fingers kept apart, convert at ss_hot settles in 61.6 ns (design notes,
+Settling of the drawn core).
 
 Mismatch over 8 fixed seeds at tt (`make mismatch`): the comparator's input offset has a sigma of 2.4 mV
 (pair on stage A) and 3.8 mV (pair on stage B), 11.3 mV at 3 sigma at most against the 12 mV
 budget. The OTA's output offset in its amplify phase has a sigma of 3.0 mV, 8.9 mV at 3 sigma,
-just over the 8 mV of over-range that the plan allows (listed), and its output common mode a sigma of
-6.4 mV, inside the swing.
+just over the 8 mV of over-range that the plan allows (listed; 10.8 mV with the drawn core's devices, whose order
+gives each seed other draws), and its output common mode a sigma of 6.4 mV, inside the swing.
 
 ## Tools
 
@@ -147,28 +150,29 @@ and `python3 doc/characteristics.py build/signoff/gull_radix --run NAME > doc/ch
 
 ## CPU time
 
-CPU seconds of each run in the closing run (`.ci/run` on a clean clone of da3807f, 54 minutes on this machine's
-eight cores). For a deck this is ngspice's analysis time, which this build measures as elapsed time, so it reads high
-on a busy machine; the command benches (model, logic, flow) print the CPU time of their child processes. The loop has
-about 540 devices and runs at 85 to 110 s per microsecond of transient with the KLU solver.
+CPU seconds of each run in the closing run (`.ci/run` on a clean clone of 52978ab, 53 minutes on this machine's
+eight cores). Every deck prints spice_cpu_s, the user and system time of its own ngspice process, and the command
+benches (model, logic, flow) print the CPU time of their child processes. ngspice's own analysis time is elapsed
+time in this build and is not used. The loop has about 540 devices and costs about 7 to 8 s of CPU a bit cycle with
+the KLU solver, a little more when eight runs share the machine.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | samples at tt |
 |---|---|---|---|---|---|
-| ramp, 18.45 us | 1749 |  |  |  |  |
-| convert, 8.45 us | 819 | 824 | 804 | 817 |  |
-| loop, 8.15 us | 838 | 799 | 773 | 742 |  |
-| wakeup, 3.6 us | 304 | 335 | 300 | 295 |  |
-| powerdown, 7.2 us |  |  |  | 208 |  |
-| late, 3.3 us |  |  |  | 403 |  |
-| stability, ac and noise | 3 | 6 | 3 | 1 |  |
-| block_bias | 33 | 31 | 31 | 30 |  |
-| model | 542 | 565 | 537 | 513 | 8 runs, 294 to 339 |
+| ramp, 18.45 us | 1659 |  |  |  |  |
+| convert, 8.45 us | 812 | 827 | 805 | 755 |  |
+| loop, 8.15 us | 777 | 827 | 748 | 753 |  |
+| wakeup, 3.6 us | 320 | 329 | 314 | 309 |  |
+| powerdown, 7.2 us |  |  |  | 217 |  |
+| late, 3.3 us |  |  |  | 354 |  |
+| stability, ac and noise | 5 | 8 | 5 | 3 |  |
+| block_bias | 30 | 30 | 33 | 33 |  |
+| model | 555 | 570 | 551 | 524 | 8 runs, 305 to 318 |
 | logic | 11 |  |  |  |  |
-| flow (place and route, 4 threads) | 2996 |  |  |  |  |
-| core (mdac_core.toml, extracted core) | 14 | 14 | 9 | 10 |  |
+| flow (place and route, 4 threads) | 2481 |  |  |  |  |
+| core (mdac_core.toml, extracted core) | 16 | 16 | 11 | 12 |  |
 
-The planted faults: bias_no_startup (block_bias) 117 s, cs_array_radix (model) 460 s, newton_sign (logic) 10 s. Simulation adds up to 15,473 s, 4.30 core-hours, against the 3 core-hours that a
-two-core machine allows, and the flow takes 2,996 s more. The model bench takes about 1.3 core-hours of it, against
+The planted faults: bias_no_startup (block_bias) 90 s, cs_array_radix (model) 379 s, newton_sign (logic) 6 s. Simulation adds up to 15,181 s, 4.22 core-hours, against the 3 core-hours that a
+two-core machine allows, and the flow takes 2,481 s more. The model bench takes 1.30 core-hours of it, against
 the 0.5 that the plan leaves it. These misses are listed in `signoff/pending` (ci_cpu, model_cpu, flow_time).
 
 ## Repository

@@ -117,7 +117,7 @@ def settling(record):
 
 
 def cpu_rate(folder, simulated):
-    """CPU seconds per microsecond of transient, from the analysis time that ngspice's rusage wrote to run.log."""
+    """CPU seconds per microsecond of transient, from the spice_cpu_s that the deck printed in run.log."""
     return cpu.deck_seconds(folder / "run.log") / (simulated * 1e6)
 
 

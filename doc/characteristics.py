@@ -14,7 +14,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SOURCE = {"model": "model", "loop": "transistors, extracted core", "convert": "transistors, extracted core",
           "ramp": "transistors, extracted core", "wakeup": "transistors, extracted core",
           "powerdown": "transistors, extracted core", "stability": "transistors, extracted core",
-          "logic": "logic bench", "flow": "flow"}
+          "logic": "logic bench", "flow": "flow",
+          "power": "transistors, extracted core; routed logic, gate-level activity"}
 
 # parameter, figure, unit, scope: corners or samples
 ROWS = [
@@ -34,9 +35,14 @@ ROWS = [
     ("effective radix, stage A", "loop.fit_radix_a", "", "corners"),
     ("slow-ramp error from the best-fit line", "ramp.error_lsb", "LSB", "corners"),
     ("DC error from the best-fit line", "convert.error_lsb", "LSB", "corners"),
-    ("power at 1 MS/s", "convert.power_mw", "mW", "corners"),
+    ("power at 1 MS/s, converter", "power.converter_mw", "mW", "corners"),
+    ("power at 1 MS/s, analog macro", "power.macro_mw", "mW", "corners"),
+    ("power at 1 MS/s, calibration logic", "power.logic_mw", "mW", "corners"),
+    ("power of the calibration logic while it calibrates", "power.logic_calibration_mw", "mW", "corners"),
+    ("power of the analog macro, DC levels", "convert.power_mw", "mW", "corners"),
     ("wake-up and start-up", "wakeup.settle_us", "us", "corners"),
-    ("power-down current, clock running", "powerdown.idd_ua", "uA", "corners"),
+    ("power-down current of the analog loop and clock generator, clock running", "powerdown.idd_ua", "uA", "corners"),
+    ("power of the logic in power-down, clock running", "power.logic_powerdown_uw", "uW", "corners"),
     ("OTA loop phase margin", "stability.pm_deg", "deg", "corners"),
     ("CMFB loop phase margin", "stability.cm_pm_deg", "deg", "corners"),
     ("gain-booster loop phase margin", "stability.booster_pm_deg", "deg", "corners"),

@@ -2,8 +2,9 @@
 
 Every deck ends by printing spice_cpu_s, the user and system time of its own ngspice process, because the analysis
 time that ngspice prints is elapsed time in this build and reads high on a busy machine. A command bench (model,
-logic, flow) prints its own cpu_s, the CPU time of its child processes. The flow is place and route, not
-simulation, so its time is totalled apart.
+logic, flow) prints its own cpu_s, the CPU time of its child processes, and so does a post script that simulates
+(power), whose figure is added to its deck's. The flow is place and route, not simulation, so its time is totalled
+apart.
 """
 
 import argparse
@@ -61,8 +62,21 @@ def logs(folder):
         yield (bench, log.parent.name), log
 
 
+def post_seconds(log):
+    """The cpu_s figure that a deck's post script printed in its post.log, or 0 for a post that prints none."""
+    if not log.exists():
+        return 0.0
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise CpuError(f"{log}: {error.strerror}") from None
+    return single_figure(log, COMMAND, "cpu_s") if COMMAND.search(text) else 0.0
+
+
 def read(log):
-    return deck_seconds(log) if log.name == "run.log" else command_seconds(log)
+    if log.name == "run.log":
+        return deck_seconds(log) + post_seconds(log.with_name("post.log"))
+    return command_seconds(log)
 
 
 def table(folder):

@@ -78,6 +78,24 @@ class Cpu(unittest.TestCase):
                 with self.assertRaises(cpu.CpuError):
                     cpu.table(folder)
 
+    def test_post_cpu_is_added_to_its_deck(self):
+        run_log(self.folder / "spec" / "power" / "tt", "spice_cpu_s=390.5\n")
+        (self.folder / "spec" / "power" / "tt" / "post.log").write_text("logic_mw = 0.1\ncpu_s = 120\n")
+        run_log(self.folder / "spec" / "loop" / "tt", "spice_cpu_s=700\n")
+        (self.folder / "spec" / "loop" / "tt" / "post.log").write_text("radix_error_a_pct = 0.001\n")
+        runs = cpu.table(self.folder)
+        self.assertEqual(runs[("power", "tt")], 510.5)
+        self.assertEqual(runs[("loop", "tt")], 700.0)
+
+    def test_post_with_two_or_garbled_cpu_fails(self):
+        for text in ("cpu_s = 1\ncpu_s = 2\n", "cpu_s = fast\n"):
+            with self.subTest(text=text):
+                folder = pathlib.Path(tempfile.mkdtemp())
+                run_log(folder / "spec" / "power" / "tt", "spice_cpu_s=3\n")
+                (folder / "spec" / "power" / "tt" / "post.log").write_text(text)
+                with self.assertRaises(cpu.CpuError):
+                    cpu.table(folder)
+
     def test_blanks_around_the_equals_sign(self):
         run_log(self.folder / "spec" / "late" / "ff_hot", "spice_cpu_s = 403.5\n")
         self.assertEqual(cpu.table(self.folder)[("late", "ff_hot")], 403.5)

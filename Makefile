@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gull_radix.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 COSIM := build/rtl/logic_cosim.vvp
-RTL := rtl/gull_radix_logic.sv rtl/gull_radix_calibration.sv rtl/gull_radix_encoder.sv
+RTL := rtl/gull_radix_logic.sv rtl/gull_radix_calibration.sv rtl/gull_radix_encoder.sv rtl/gull_radix_clock_gate.sv
 
 .PHONY: all test unit rtl-check rtl-test signoff ramp-tt blocks crossings mismatch delay-range clean
 
@@ -92,7 +92,7 @@ build/extracted/mdac_core.merged.spice: build/layout/mdac_core.gds gullradix/mer
 clean:
 	rm -rf build
 
-# the logic through the kit's OpenROAD flow on its own, and the picture of its layout
+# the logic's route into build/flow/work, which the flow and power benches read, and the picture of its layout
 .PHONY: flow logic-png doc-figures
 flow:
 	flow/run.sh

@@ -8,6 +8,9 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 
+# the clock gates instantiate the kit's sg13g2_lgcp_1 only here, because read_slang defines SYNTHESIS everywhere
+export VERILOG_DEFINES = -D SG13G2_CLOCK_GATE
+
 export SDC_FILE = $(FLOW_DIR)/gull_radix.sdc
 
 # The generic abc pass ahead of the liberty mapping ran for over 9 minutes on the solve's multiplier, so only the
@@ -38,9 +41,12 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# the liberty fanout limit of 8 holds on the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The liberty fanout limit of 8 holds on the clock tree too. The tree is built of sg13g2_buf_2, because the default
+# sg13g2_buf_16 made it the largest consumer of the logic and its slew and skew matter little at 28 MHz. The latency
+# of the trees behind the clock gates is not balanced: the delay buffers that balancing put ahead of the gates ran
+# through power-down, and the repair after the tree fixes the hold paths that the skew leaves.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 8 \
+                  -buf_list sg13g2_buf_2 -no_insertion_delay
 
 # the stock repair after the tree times ideal clocks, so post_cts.tcl propagates them through the tree and repairs there
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -11,7 +11,7 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = ["model/gull_radix_analog.sv", "model/gull_radix_model.sv", "rtl/gull_radix_logic.sv",
-           "rtl/gull_radix_calibration.sv", "rtl/gull_radix_encoder.sv"]
+           "rtl/gull_radix_calibration.sv", "rtl/gull_radix_encoder.sv", "rtl/gull_radix_clock_gate.sv"]
 ONE = 1 << 23
 TIME_LIMIT = 300
 SWING = 1.0

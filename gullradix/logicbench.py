@@ -14,7 +14,8 @@ from . import decode
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-RTL = ["rtl/gull_radix_logic.sv", "rtl/gull_radix_calibration.sv", "rtl/gull_radix_encoder.sv"]
+RTL = ["rtl/gull_radix_logic.sv", "rtl/gull_radix_calibration.sv", "rtl/gull_radix_encoder.sv",
+       "rtl/gull_radix_clock_gate.sv"]
 MODEL = ["model/gull_radix_analog.sv"]
 BENCH = ["benches/logic/logic_tb.sv"]
 RESET_TEST = ["tests/rtl/reset_tb.sv"]

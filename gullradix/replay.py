@@ -11,7 +11,7 @@ import tempfile
 from . import decisions
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = ["benches/cosim/calibration_replay.sv", "rtl/gull_radix_calibration.sv"]
+SOURCES = ["benches/cosim/calibration_replay.sv", "rtl/gull_radix_calibration.sv", "rtl/gull_radix_clock_gate.sv"]
 ONE = 1 << 23
 CAPTURE_LENGTH = 20
 TIME_LIMIT = 120

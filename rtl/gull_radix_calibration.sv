@@ -10,9 +10,12 @@ module gull_radix_calibration (
     input  logic              capture_valid,
     input  logic              weight_load,
     input  logic              weight_step,
+    input  logic [3:0]        weight_index,
     output logic [23:0]       recip_a,
     output logic [23:0]       recip_b,
     output logic [23:0]       weight,
+    output logic [27:0]       weight_sum,
+    output logic              weights_valid,
     output logic              done
 );
 
@@ -38,7 +41,7 @@ module gull_radix_calibration (
     logic signed [3:0] sum_b [20];
 
     // errors q3.24; chord holds partial sums of the errors (q6.24), then the jacobian (q3.24), then its inverse (q3.22)
-    logic [23:0]        recip_a_work, recip_b_work;
+    logic [23:0]        recip_a_work, recip_b_work, pass_weight;
     logic signed [27:0] error_a, error_b;
     logic signed [30:0] chord [4];
     logic [27:0]        determinant;
@@ -58,6 +61,22 @@ module gull_radix_calibration (
     assign mul_full = mul_a * mul_b;
     assign mul_out = 31'((mul_full + 54'sd4194304) >>> 23);
 
+    // Code weight n (q1.23) is 1.025 (1 - u_A) times the product of the reciprocal radices of decisions 1 to n, so
+    // that 512 times their signed sum is 524.8 v. The first conversion frame after a solve forms them one a cycle,
+    // shifting them in at the top of the table, and every later frame reads the weight that weight_index names.
+    logic [23:0] code_weight [13];
+    logic        forming;
+    assign forming = (weight_load || weight_step) && !weights_valid;
+
+    logic [12:0] select;
+    always_comb begin
+        for (int n = 0; n < 13; n++)
+            select[n] = weights_valid ? weight_index == 4'(n + 1) : n == 12;
+        weight = '0;
+        for (int n = 0; n < 13; n++)
+            weight = weight | (code_weight[n] & {24{select[n]}});
+    end
+
     // weight n is the product of the reciprocal radices of decisions 1 to n, so an even n multiplies by recip_a
     logic        odd;
     logic [1:0]  slot;
@@ -65,14 +84,14 @@ module gull_radix_calibration (
     assign odd = phase[0];
     assign slot = phase[1:0];
     assign pass_recip = odd ? recip_a_work : recip_b_work;
-    assign code_recip = odd ? recip_b : recip_a;
+    assign code_recip = weight_index[0] ? recip_b : recip_a;
 
     always_comb begin
         mul_a = '0;
         mul_b = '0;
         case (state)
             PASS: begin
-                mul_a = 28'($unsigned(weight));
+                mul_a = 28'($unsigned(pass_weight));
                 mul_b = 26'($unsigned(pass_recip));
             end
             DETERMINANT: begin
@@ -87,13 +106,12 @@ module gull_radix_calibration (
                 mul_a = odd ? error_b : error_a;
                 mul_b = 26'(chord[slot]);
             end
-            // code weights 1.025 (1 - u_A) w_n, so that 512 times their signed sum is 524.8 v
             default: begin
-                if (weight_load) begin
+                if (forming && weight_load) begin
                     mul_a = 28'($unsigned(ONE - recip_a));
                     mul_b = 26'($unsigned(CODE_SCALE));
-                end else if (weight_step) begin
-                    mul_a = 28'($unsigned(weight));
+                end else if (forming) begin
+                    mul_a = 28'($unsigned(code_weight[12]));
                     mul_b = 26'($unsigned(code_recip));
                 end
             end
@@ -106,8 +124,8 @@ module gull_radix_calibration (
     logic signed [27:0] next_error_a, next_error_b;
     assign pass_sum_a = (phase < 5'd20) ? sum_a[phase] : 4'sd0;
     assign pass_sum_b = (phase < 5'd20) ? sum_b[phase] : 4'sd0;
-    assign term_a = scaled(pass_sum_a, weight);
-    assign term_b = scaled(pass_sum_b, weight);
+    assign term_a = scaled(pass_sum_a, pass_weight);
+    assign term_b = scaled(pass_sum_b, pass_weight);
     assign next_error_a = error_a + term_a;
     assign next_error_b = error_b + term_b;
 
@@ -158,7 +176,59 @@ module gull_radix_calibration (
     logic [27:0] magnitude;
     assign magnitude = determinant[27] ? 28'(-determinant) : determinant;
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    // Each group of registers has its own clock gate. The sums are clocked only as captures arrive, the solve with
+    // each capture, from the last one until it is done and once as it is cleared, and the table while it is formed.
+    logic collect, busy;
+    assign collect = !clear && state == COLLECT && capture_valid;
+    assign busy = clear ? (state != COLLECT || count != 5'd0 || done)
+                        : (state == COLLECT ? capture_valid : state != FINISHED);
+
+    logic sums_clock, solve_clock, valid_clock, table_clock;
+    gull_radix_clock_gate sums_gate (.clk, .enable(collect), .gated(sums_clock));
+    gull_radix_clock_gate solve_gate (.clk, .enable(busy), .gated(solve_clock));
+    gull_radix_clock_gate valid_gate (
+        .clk, .enable((weight_step && weight_index == 4'd12) || (!clear && weights_valid)), .gated(valid_clock)
+    );
+    gull_radix_clock_gate table_gate (.clk, .enable(forming), .gated(table_clock));
+
+    // the first capture after a clear starts the sums afresh, so that they need no clock while cleared
+    always_ff @(posedge sums_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int n = 0; n < 20; n++) begin
+                sum_a[n] <= '0;
+                sum_b[n] <= '0;
+            end
+        end else begin
+            for (int n = 0; n < 20; n++) begin
+                sum_a[n] <= added(count == 5'd0 ? 4'sd0 : sum_a[n], !capture_kind[1], capture_kind[0], capture[n]);
+                sum_b[n] <= added(count == 5'd0 ? 4'sd0 : sum_b[n], capture_kind[1] && n != 0, capture_kind[0],
+                                  capture[n]);
+            end
+        end
+    end
+
+    // the table is whole once weight 13 is formed, and a calibration leaves it to be formed again
+    always_ff @(posedge valid_clock or negedge rst_n) begin
+        if (!rst_n)
+            weights_valid <= 1'b0;
+        else
+            weights_valid <= clear;
+    end
+
+    always_ff @(posedge table_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int n = 0; n < 13; n++)
+                code_weight[n] <= '0;
+            weight_sum <= '0;
+        end else begin
+            for (int n = 0; n < 12; n++)
+                code_weight[n] <= code_weight[n + 1];
+            code_weight[12] <= mul_out[23:0];
+            weight_sum      <= (weight_load ? 28'd0 : weight_sum) + 28'(mul_out[23:0]);
+        end
+    end
+
+    always_ff @(posedge solve_clock or negedge rst_n) begin
         if (!rst_n) begin
             state        <= COLLECT;
             count        <= '0;
@@ -168,7 +238,7 @@ module gull_radix_calibration (
             recip_b_work <= RECIP_START;
             recip_a      <= RECIP_START;
             recip_b      <= RECIP_START;
-            weight       <= '0;
+            pass_weight  <= '0;
             error_a      <= '0;
             error_b      <= '0;
             determinant  <= '0;
@@ -177,37 +247,16 @@ module gull_radix_calibration (
             inverse      <= '0;
             delta        <= '0;
             done         <= 1'b0;
-            for (int n = 0; n < 20; n++) begin
-                sum_a[n] <= '0;
-                sum_b[n] <= '0;
-            end
             for (int k = 0; k < 4; k++)
                 chord[k] <= '0;
         end else if (clear) begin
             state <= COLLECT;
             count <= '0;
             done  <= 1'b0;
-            for (int n = 0; n < 20; n++) begin
-                sum_a[n] <= '0;
-                sum_b[n] <= '0;
-            end
-
-            // conversions keep the solve cleared, so its idle multiplier makes the weight of each decision as it
-            // arrives, with phase as the decision's index
-            if (weight_load || weight_step) begin
-                weight <= mul_out[23:0];
-                phase  <= weight_load ? 5'd1 : phase + 5'd1;
-            end
         end else begin
             case (state)
                 COLLECT: begin
                     if (capture_valid) begin
-                        for (int n = 0; n < 20; n++) begin
-                            if (!capture_kind[1])
-                                sum_a[n] <= capture_kind[0] ? sum_a[n] - 4'(capture[n]) : sum_a[n] + 4'(capture[n]);
-                            else if (n != 0)
-                                sum_b[n] <= capture_kind[0] ? sum_b[n] - 4'(capture[n]) : sum_b[n] + 4'(capture[n]);
-                        end
                         count <= count + 5'd1;
                         if (count + 5'd1 == target) begin
                             state        <= PASS;
@@ -215,7 +264,7 @@ module gull_radix_calibration (
                             iteration    <= '0;
                             recip_a_work <= RECIP_START;
                             recip_b_work <= RECIP_START;
-                            weight       <= ONE;
+                            pass_weight  <= ONE;
                             error_a      <= '0;
                             error_b      <= '0;
                             for (int k = 0; k < 4; k++)
@@ -225,9 +274,9 @@ module gull_radix_calibration (
                 end
 
                 PASS: begin
-                    weight  <= mul_out[23:0];
-                    error_a <= next_error_a;
-                    error_b <= next_error_b;
+                    pass_weight <= mul_out[23:0];
+                    error_a     <= next_error_a;
+                    error_b     <= next_error_b;
                     if (iteration == 2'd0 && !(odd && phase == 5'd19)) begin
                         chord[{1'b0, column}] <= row_sum_a;
                         chord[{1'b1, column}] <= row_sum_b;
@@ -323,10 +372,10 @@ module gull_radix_calibration (
                                 recip_b <= clamped;
                                 done    <= 1'b1;
                             end else begin
-                                state   <= PASS;
-                                weight  <= ONE;
-                                error_a <= '0;
-                                error_b <= '0;
+                                state       <= PASS;
+                                pass_weight <= ONE;
+                                error_a     <= '0;
+                                error_b     <= '0;
                             end
                         end
                     endcase
@@ -343,6 +392,13 @@ module gull_radix_calibration (
         value = 28'($unsigned(factor));
         return (sum[0] ? value : 28'sd0) + (sum[1] ? value <<< 1 : 28'sd0) + (sum[2] ? value <<< 2 : 28'sd0)
              - (sum[3] ? value <<< 3 : 28'sd0);
+    endfunction
+
+    function automatic logic signed [3:0] added(input logic signed [3:0] sum, input logic used, input logic subtract,
+                                                input logic bit_value);
+        if (!used)
+            return sum;
+        return subtract ? sum - 4'(bit_value) : sum + 4'(bit_value);
     endfunction
 
     function automatic logic signed [30:0] saturate(input logic signed [30:0] value);

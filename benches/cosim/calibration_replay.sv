@@ -11,8 +11,10 @@ module calibration_replay;
     logic [19:0] capture = '0;
     logic [1:0] capture_kind = '0;
     logic weight_load = 0, weight_step = 0;
+    logic [3:0] weight_index = '0;
     logic [23:0] recip_a, recip_b, weight;
-    logic done;
+    logic [27:0] weight_sum;
+    logic weights_valid, done;
 
     gull_radix_calibration calibration (.*);
 

@@ -15,7 +15,9 @@ SOURCE = {"model": "model", "loop": "transistors, extracted core", "convert": "t
           "ramp": "transistors, extracted core", "wakeup": "transistors, extracted core",
           "powerdown": "transistors, extracted core", "stability": "transistors, extracted core",
           "logic": "logic bench", "flow": "flow",
-          "power": "transistors, extracted core; routed logic, gate-level activity"}
+          "power.macro_mw": "transistors, extracted core",
+          "power": "routed logic, gate-level activity, OpenSTA",
+          "power.converter_mw": "transistors, extracted core, and routed logic"}
 
 # parameter, figure, unit, scope: corners or samples
 ROWS = [
@@ -106,8 +108,8 @@ def table(run, title):
         spread = len(numbers) > 1
         lines += [f"   * - {parameter}", f"     - {number(min(numbers)) if spread else ''}",
                   f"     - {number(typical[0]) if typical and scope == 'corners' else ''}",
-                  f"     - {number(max(numbers)) if spread else ''}",
-                  f"     - {unit}", f"     - {where}", f"     - {SOURCE[figure.split('.')[0]]}"]
+                  f"     - {number(max(numbers)) if spread or not typical else ''}",
+                  f"     - {unit}", f"     - {where}", f"     - {SOURCE.get(figure, SOURCE[figure.split('.')[0]])}"]
     return "\n".join(lines) + "\n"
 
 

@@ -170,8 +170,8 @@ DNL carries. On the transistors, with no noise, the logic's fixed-point estimate
 stage's fitted transfer by 0.0007 to 0.0027 % over the corners, and from its own estimate on the noiseless model of
 the same run's stage fits by 0.0012 % at tt.
 
-The routed logic drives its controls 0.63 to 1.77 ns after the falling clock edge (slow and fast libraries, flow
-bench of the closing run). The loop bench was run once at each corner with 0.6 ns on every control, outside CI
+The routed logic drives its controls 0.39 to 1.20 ns after the falling clock edge (slow and fast libraries, flow
+bench of the closing run). The loop benches in CI drive them 1 ps after the edge. The loop bench was run once at each corner with 0.6 ns on every control, outside CI
 (``make delay-range DELAY_RANGE=0.6n``) with the logic before its wake-up wait selected the input, which leaves the
 captures unchanged, and met the radix and agreement rows: radix errors 0.0001 to 0.0022 %, agreement 0.0009 to
 0.0019 %. The late end was covered by a run at 1.88 ns on each corner with the logic before its encoder and
@@ -182,6 +182,21 @@ captures 352 mV against 410.
    :width: 70%
 
    Effective radices of the stage fits and the logic's estimates over temperature (loop bench, closing run).
+
+Power
+-----
+
+At 1 MS/s, tt, 1.2 V and 27 C the converter draws 0.787 mW (closing run, power bench). The analog macro takes
+0.661 mW from its supply, references and vcm (transistors with the extracted cores, converting a -1 dBFS sine at
+490 kHz). The calibration logic takes 0.127 mW. Its figure is OpenSTA's report_power with the kit's typical
+Liberty (1.2 V, 25 C) and the routed parasitics, on the switching activity of a gate-level simulation of the
+routed netlist with its typical delays, around the real-number model, over 100 conversions. Twelve clock gates
+hold each register group still outside the cycles in which it loads, and the 13 code weights are held in a table
+after the solve, so the multiplier is idle while converting. During the captures and the solve, the 36 us after
+each wake-up, the logic draws 0.728 mW.
+
+The power-down current (3.41 uA at ff_hot, 1.32 V, 125 C) covers the analog loop and the clock generator. The
+logic in power-down, with the bit clock running, draws 18.8 uW more at tt.
 
 Curves
 ------
@@ -204,9 +219,9 @@ Curves
 Area
 ----
 
-The drawn MDAC core measures 30,684 um2, and the loop holds two. The calibration logic takes 176,425 um2 of
-standard cells (15,618 cells) after the kit's OpenROAD flow (closing run), most of it the solve with its shared
-multiplier. The other analog blocks are not drawn yet.
+The drawn MDAC core measures 30,684 um2, and the loop holds two. The calibration logic takes 207,190 um2 of
+standard cells (18,629 cells) after the kit's OpenROAD flow (closing run), most of it the solve with its shared
+multiplier and the table of 13 code weights. The other analog blocks are not drawn yet.
 
 Limitations
 -----------

@@ -222,3 +222,24 @@ kept here with the others; the change has not had a review of its own.
      - Stage A samples the input in every cycle of the wait but the last, so the first frame still starts on the
        rising edge of sel_ext.
      - wakeup bench (step_a_common_mv and step_b_common_mv at every corner); logic bench and the sequencer test
+
+Change to the logic's clocking
+------------------------------
+
+A case found by the power bench, not by a review, changed the calibration logic's clocking. It has not had a
+review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Every logic register takes every 14 MHz edge, and the multiplier forms a weight each cycle: 3.2 mW.
+     - serious
+     - Clock gates for each register group; the 13 weights held in a table.
+     - power bench (converter_power)

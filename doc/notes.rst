@@ -262,33 +262,38 @@ en synchroniser and the loop decks
 Power of the logic with the bit clock running
    Every one of the first logic's 709 registers took every falling edge of the bit clock, although the capture and
    solve registers hold still once the radices are solved, and the solve's multiplier formed a new code weight in
-   every bit cycle of a conversion. The logic drew 0.98 mW at 14 MHz (tt, 1.2 V), 0.60 mW of it from the clock
-   alone, where the 1 mW budget leaves it 0.34 mW beside the analog macro.
+   every bit cycle of a conversion. The power bench (routed netlist with its typical delays, gate level around the
+   real-number model, OpenSTA with the typical Liberty) gave 3.21 mW converting, 1.8 mW of it glitches in the
+   combinational cells, 1.92 mW calibrating and 1.33 mW in power-down with the clock running. With the macro's
+   0.661 mW the converter drew 3.87 mW against 1 mW. A first estimate of 0.98 mW came from a synthesised netlist
+   with no clock tree, no wires and no delays.
 
    The registers now sit behind twelve of the kit's clock gates (sg13g2_lgcp_1). Each gates the inverted bit clock,
    so its registers take the gate's rising output at the falling edge of clk, and it opens only in the cycles in
    which its group loads. The en synchroniser and the six controls to the analog blocks stay on the bit clock
-   itself, the controls so that their delay after the falling edge stays short. The first conversion frame after a
-   solve forms the 13 code weights with the shared multiplier as before and shifts them into a table, and later
-   frames read them from it, so the multiplier holds still while converting. Those frames start the encoder's sum at
-   minus the sum of the weights and add twice the weight of each high decision, which gives the same sum modulo
-   2^29, and the sum is not clocked on a low decision. Every code is unchanged (logic bench, and the outputs of the
-   old and new RTL compared at every bit cycle over 200 random wake-ups, power-downs and resets).
+   itself, because gating the controls moved them to 2.1 to 2.7 ns after the falling edge. The first conversion
+   frame after a solve forms the 13 code weights with the shared multiplier as before and shifts them into a table,
+   and later frames read them from it, so the multiplier holds still while converting. Those frames start the
+   encoder's sum at minus the sum of the weights and add twice the weight of each high decision, which gives the
+   same sum modulo 2^29, and the sum is not clocked on a low decision. Every code is unchanged (logic bench, and the
+   outputs of the old and new RTL compared at every bit cycle over 200 random wake-ups, power-downs and resets).
 
    The flow's clock tree was built of sg13g2_buf_16 by default, with delay buffers ahead of the gates to balance
    the latency behind them, and in a first route of the gated logic it drew 66 of the 73 uW of power-down. It is now
-   built of sg13g2_buf_2 without that balancing.
-   Antenna diodes count against the liberty fanout limit of 8, and one net of seven loads took five of them, so the
-   repair after the clock tree holds nets to five loads. That repair adds about 2,300 buffers, and the routed logic
-   has 18,629 cells (207,190 um2).
+   built of sg13g2_buf_2 without that balancing. Antenna diodes count against the liberty fanout limit of 8, and one
+   net of seven loads took five of them, so the repair after the clock tree holds nets to five loads. That repair
+   adds about 2,300 buffers and 11 uW.
 
-   The routed logic was simulated in Icarus with the kit's cell models (10 ps per gate) around the real-number
-   model, converting a 97 kHz sine at 14 MHz, and OpenSTA's report_power read that activity with the typical
-   Liberty and the routed parasitics. It draws 0.148 mW over 200 conversions and 19 uW in power-down with the clock
-   running, 11 uW of that in the clock tree, its inverters and the gates and 6 uW in the eight registers on the bit
-   clock. Over the first 286 us after en rises, which include the captures and the solve, it draws 0.38 mW. The
-   first logic measured the same way at placement drew 5.8 mW converting, 4.3 mW of it in combinational cells, and
-   1.4 mW in power-down, so these unit-delay figures run well above the 0.98 mW given first.
+   In the closing run on 75f20db the logic draws 0.127 mW converting, 0.728 mW calibrating and 18.8 uW in power-down
+   with the clock running, and the converter 0.787 mW. The routed logic has 18,629 cells (207,190 um2, against
+   176,425 before), setup slack 4.42 ns, hold slack 0.094 ns and no violation, and its controls now follow the
+   falling edge by 0.39 to 1.20 ns.
+
+Route before sign-off
+   The power bench needs the routed logic, and signoff runs its benches side by side, so a route inside the flow
+   bench could not be waited for. The route is now built by make flow, which .ci/run starts in the background
+   before sign-off. It holds a lock while it runs and stamps the sources it was made from, and the flow and power
+   benches wait for the lock and refuse a route of other sources.
 
 Model bench
 -----------

@@ -22,12 +22,14 @@ class CpuError(ValueError):
     pass
 
 
-def single_figure(log, pattern, name):
+def single_figure(log, pattern, name, absent=None):
     try:
         text = log.read_text(errors="replace")
     except OSError as error:
         raise CpuError(f"{log}: {error.strerror}") from None
     found = pattern.findall(text)
+    if not found and absent is not None:
+        return absent
     if len(found) != 1:
         raise CpuError(f"{log}: expected one {name} figure, found {len(found)}")
     try:
@@ -64,13 +66,7 @@ def logs(folder):
 
 def post_seconds(log):
     """The cpu_s figure that a deck's post script printed in its post.log, or 0 for a post that prints none."""
-    if not log.exists():
-        return 0.0
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise CpuError(f"{log}: {error.strerror}") from None
-    return single_figure(log, COMMAND, "cpu_s") if COMMAND.search(text) else 0.0
+    return single_figure(log, COMMAND, "cpu_s", absent=0.0) if log.exists() else 0.0
 
 
 def read(log):

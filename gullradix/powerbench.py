@@ -12,12 +12,12 @@ import mmap
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import zlib
 
 from . import decode
+from .modelbench import children_seconds
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "power"
@@ -88,10 +88,6 @@ def run(command, folder, log, environment=None):
     if result.returncode or re.search(r"\bERROR\b|\bError\b|^error:|\bFATAL\b", output, re.MULTILINE):
         raise PowerError(f"{pathlib.Path(command[0]).name} failed, see {folder / log}:\n{output[-2000:]}")
     return output
-
-
-def seconds_used():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 # the annotated netlist
@@ -344,15 +340,15 @@ def main(argv=None):
     cells, liberty = kit_files()
     cpu = {}
 
-    used = seconds_used()
+    used = children_seconds()
     netlist, sdf, wire_delay = make_netlist(routed, liberty, folder)
-    cpu["netlist"], used = seconds_used() - used, seconds_used()
+    cpu["netlist"], used = children_seconds() - used, children_seconds()
 
     rtl = parse_run(run_rtl(folder))
-    cpu["rtl"], used = seconds_used() - used, seconds_used()
+    cpu["rtl"], used = children_seconds() - used, children_seconds()
 
     gate = parse_run(run_gate(folder, cells, netlist, sdf))
-    cpu["gate"], used = seconds_used() - used, seconds_used()
+    cpu["gate"], used = children_seconds() - used, children_seconds()
     failures = check_runs(rtl, gate)
     if failures:
         raise PowerError("the gate-level run failed:\n" + "\n".join(failures))
@@ -360,7 +356,7 @@ def main(argv=None):
     dumps = split_dump(folder / "gate.vcd", gate["windows"], folder)
     (folder / "gate.vcd").unlink()
     power = {name: window_power(routed, liberty, dumps[name], folder, name) for name in WINDOWS}
-    cpu["power"] = seconds_used() - used
+    cpu["power"] = children_seconds() - used
 
     logic = power["conversion"]["total"] * 1e3
     figures = {
@@ -375,7 +371,7 @@ def main(argv=None):
         "codes": len(gate["codes"]),
     }
     figures |= {f"cpu_{step}_s": seconds for step, seconds in cpu.items()}
-    figures["cpu_s"] = seconds_used()
+    figures["cpu_s"] = children_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -13,7 +13,10 @@ import sys
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SOURCE = {"model": "model", "loop": "transistors, extracted core", "convert": "transistors, extracted core",
           "ramp": "transistors, extracted core", "wakeup": "transistors, extracted core",
-          "powerdown": "transistors, extracted core", "stability": "transistors, extracted core",
+          "powerdown": "transistors, extracted core",
+          # the stability bench breaks the loops of the schematic ota and mdac_array, which the extracted core
+          # does not replace
+          "stability": "transistors, schematic",
           "logic": "logic bench", "flow": "flow",
           "power.macro_mw": "transistors, extracted core",
           "power": "routed logic, gate-level activity, OpenSTA",

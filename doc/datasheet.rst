@@ -120,7 +120,8 @@ Calibration logic (``rtl/gull_radix_logic.sv``, module ``gull_radix_logic``), ev
      - calibrate at wake-up; low converts with the radices held
    * - ``repeats[2:0]``
      - input
-     - captures of each kind, 1 to 4 (0 or above 4: 4)
+     - captures of each kind, 1 to 4 (0 or above 4: 4). The characteristics hold at 4, the default; fewer
+       repeats shorten the calibration but widen the radix spread, so that DNL can exceed 0.5 LSB
    * - ``dec``, ``ph``
      - input
      - from the analog macro
@@ -148,7 +149,9 @@ Electrical characteristics
 
 The table below is generated from the closing sign-off run named in its first line (``doc/characteristics.py``).
 Min and max span the four corners, tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and
-ff_hot (ff, 1.32 V, 125 C), or the eight mismatch samples at tt where the row says so; typ is tt. Figures from the
+ff_hot (ff, 1.32 V, 125 C), or the eight mismatch samples at tt where the row says so; typ is tt. The
+characteristics, and the specification's ENOB, DNL and INL rows, hold at 4 repeats (``repeats``, the default); fewer
+repeats shorten the calibration but widen the radix spread, so that DNL can exceed 0.5 LSB. Figures from the
 model use parameters that the model bench measures at that corner or sample on transistors, with both MDAC cores as
 the extracted layout. Noise in the model is an estimate from .noise of sampling and amplifying, drawn from seeded
 pseudo-random numbers, because transient simulation carries no noise.
@@ -229,7 +232,8 @@ Limitations
 Figures not met, and parts not finished, stand in ``signoff/pending`` with their reasons. At the closing run they
 are:
 
-- Amplify noise is 93 to 136 uV rms (stability bench, estimate from .noise) against the plan's 60 uV; the model's ENOB and DNL include it.
+- Amplify noise is 93 to 136 uV rms (stability bench on the schematic OTA and capacitor array, estimate from
+  .noise) against the plan's 60 uV; the model's ENOB and DNL include it.
 - The OTA's output offset reaches 8.9 mV at 3 sigma on the schematic (10.8 mV on the drawn core's devices) against
   8 mV of over-range.
 - Amplify settling to 0.1 mV on the extracted core reaches 58.5 to 60.8 ns at the slow corners against the 60 ns

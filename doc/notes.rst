@@ -496,3 +496,14 @@ Looser tolerance in the wake-up wait
    wait, so a looser reltol there would not move them. ngspice's option command does not reach a transient that a
    stop condition has paused: an RC test resumed at reltol 1e-6 after 10 us at 1e-1 took 104 points in its second
    half against 941 with 1e-6 throughout. The decks keep one set of tolerances.
+
+Source of the stability figures, and the repeat count of the characteristics
+   The datasheet labelled the OTA, CMFB and gain-booster phase margins as from the extracted core, and the README
+   said that every transistor figure had both MDAC cores extracted. The stability bench breaks the loops of the
+   schematic subcircuits ota and mdac_array, which the extracted core does not replace, so those rows, and its
+   amplify-noise estimates, are the schematic's. Cause: the generator's source table gave one label to every
+   transistor bench. Fix: the stability rows say "transistors, schematic", and the README names the exception; the
+   core bench's phase margin of the drawn core stays extracted. The datasheet also offered repeats 1 to 4 without
+   saying that its characteristics hold at 4; with one repeat the radix spread grows and DNL passes 0.5 LSB after
+   some wake-ups, as the design review's case D5 foresaw. The repeats port and the sentence above the table now
+   say so.

@@ -31,13 +31,15 @@ interleaved. The other blocks are transistor schematics.
 The converter's datasheet, `doc/datasheet.rst`, gives its pins, timing, characteristics over corners and curves.
 Every figure below is from the closing sign-off run of this revision (`.ci/run` on a clean clone of 75f20db, which
 runs `signoff run` on `signoff/mdac_core.toml` and `signoff/gull_radix.toml`). Transistor figures have both MDAC
-cores as the extracted layout (capacitance only, parallel fingers merged) and the other blocks as schematics. Model
-figures come from the real-number model with parameters that the model bench measures on those transistors at the
-same corner or mismatch sample, with noise from the .noise estimates. The converter's power adds the routed
-logic's power to the analog macro's: OpenSTA's report_power with the kit's typical Liberty (1.2 V, 25 C), the routed
-parasitics and the switching activity of a gate-level simulation of the route with its typical delays around the
-real-number model (power bench). The corners are tt (1.2 V, 27 C), ss_cold (ss,
-1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_hot (ff, 1.32 V, 125 C).
+cores as the extracted layout (capacitance only, parallel fingers merged) and the other blocks as schematics, except
+the stability bench's: its loop phase margins and amplify-noise estimates break the loops of the schematic OTA and
+capacitor array (subcircuits ota and mdac_array), which the extracted core does not replace; the core bench gives the
+drawn core's own phase margin. Model figures come from the real-number model with parameters that the model bench
+measures on those transistors at the same corner or mismatch sample, with noise from the .noise estimates. The
+converter's power adds the routed logic's power to the analog macro's: OpenSTA's report_power with the kit's typical
+Liberty (1.2 V, 25 C), the routed parasitics and the switching activity of a gate-level simulation of the route with
+its typical delays around the real-number model (power bench). The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-40 C), ss_hot (ss, 1.08 V, 125 C) and ff_hot (ff, 1.32 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|

@@ -241,4 +241,6 @@ are:
   settling.
 - The stretch rows at 2 MS/s and ENOB of 9.5 bit are missed at some corners (6.86 bit at 2 MS/s at ss_cold, where
   amplify does not settle in half a 28 MHz cycle).
-- The whole sign-off run exceeds the project's CPU budget, and the logic's flow its time budget.
+- The model bench takes 0.53 core-hours against its 0.5. The whole sign-off run (1.74 core-hours of simulation) and
+  the logic's flow (about 11 minutes) keep their budgets on this run's machine, but not on the earlier machine of
+  the run of 75f20db (3.82 core-hours, 2,721 s of flow), so both stay listed.

@@ -188,8 +188,9 @@ Nothing was simulated for the review itself. Each case was then repaired and cov
      - Loop benches start discharged, with no operating point, at a 2 ns print step, and end once their last frame
        is reported; block benches print at 1 ns; the drawn core is simulated with its fingers merged. Tighter
        tolerances stay, because doubling reltol or trtol moved a fitted radix by 0.0054 %.
-     - the README's CPU table, from the closing run: 36 minutes on eight cores and 3.18 core-hours (2.53 in the run
-       before it, on the same netlists), the ramp 34 minutes; still over the budget and listed (ci_cpu)
+     - the README's CPU table, from the closing run: 22 minutes on eight cores and 1.74 core-hours, the ramp 11
+       minutes (3.82 core-hours on the earlier machine of the run of 75f20db); listed while that machine misses it
+       (ci_cpu)
    * - F5
      - The gain-boosting amplifiers are feedback loops whose stability has not been shown.
      - serious

@@ -507,3 +507,11 @@ Source of the stability figures, and the repeat count of the characteristics
    saying that its characteristics hold at 4; with one repeat the radix spread grows and DNL passes 0.5 LSB after
    some wake-ups, as the design review's case D5 foresaw. The repeats port and the sentence above the table now
    say so.
+
+CPU time depends on the machine
+   The closing run of e2b96d1, which changed documents alone, took 6,249 s of simulation (1.74 core-hours), 1,081 s
+   of flow and 22 minutes, on an eight-core AMD EPYC with one thread a core. The run of 75f20db, with the same
+   netlists and the same figures to four digits, took 13,767 s, 2,721 s and 45 minutes on the machine of that
+   session, whose processor was not recorded. Each bench took 1.5 to 2.5 times less CPU, 2.2 times in all, so the CPU
+   budgets are a property of the machine as much as of the benches, and ci_cpu and flow_time stay listed with both
+   figures.

@@ -29,7 +29,7 @@ interleaved. The other blocks are transistor schematics.
 ## Results
 
 The converter's datasheet, `doc/datasheet.rst`, gives its pins, timing, characteristics over corners and curves.
-Every figure below is from the closing sign-off run of this revision (`.ci/run` on a clean clone of 75f20db, which
+Every figure below is from the closing sign-off run of this revision (`.ci/run` on a clean clone of e2b96d1, which
 runs `signoff run` on `signoff/mdac_core.toml` and `signoff/gull_radix.toml`). Transistor figures have both MDAC
 cores as the extracted layout (capacitance only, parallel fingers merged) and the other blocks as schematics, except
 the stability bench's: its loop phase margins and amplify-noise estimates break the loops of the schematic OTA and
@@ -162,32 +162,36 @@ and `python3 doc/characteristics.py build/signoff/gull_radix --run NAME > doc/ch
 
 ## CPU time
 
-CPU seconds of each run in the closing run (`.ci/run` on a clean clone of 75f20db, 45 minutes on this machine's
-eight cores). Every deck prints spice_cpu_s, the user and system time of its own ngspice process, and the command
-benches (model, logic, flow) and the power bench's gate-level post print the CPU time of their child processes.
-ngspice's own analysis time is elapsed time in this build and is not used. The loop has about 540 devices and costs
-about 7 to 8 s of CPU a bit cycle with the KLU solver, a little more when eight runs share the machine.
+CPU seconds of each run in the closing run (`.ci/run` on a clean clone of e2b96d1, 22 minutes on this machine's
+eight cores, an AMD EPYC with one thread a core). Every deck prints spice_cpu_s, the user and system time of its own
+ngspice process, and the command benches (model, logic, flow) and the power bench's gate-level post print the CPU
+time of their child processes. ngspice's own analysis time is elapsed time in this build and is not used. The loop
+has about 540 devices and costs 2.5 to 2.8 s of CPU a bit cycle with the KLU solver in the loop, convert and ramp
+decks of this run. The run of 75f20db, on the same netlists and an earlier machine, took 4.2 to 6.8 s a bit cycle
+and about 2.2 times the CPU in all.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | samples at tt |
 |---|---|---|---|---|---|
-| ramp, 18.45 us | 1334 |  |  |  |  |
-| convert, 8.45 us | 744 | 766 | 718 | 497 |  |
-| loop, 8.15 us | 744 | 781 | 730 | 701 |  |
-| power, 4.45 us and the logic's gate-level run | 358 (266 and 92) |  |  |  |  |
-| wakeup, 3.6 us | 190 | 201 | 182 | 191 |  |
-| powerdown, 7.2 us |  |  |  | 132 |  |
-| late, 3.3 us |  |  |  | 243 |  |
-| stability, ac and noise | 3 | 6 | 3 | 2 |  |
-| block_bias | 18 | 19 | 18 | 20 |  |
-| model | 556 | 582 | 548 | 522 | 8 runs, 308 to 321 |
-| logic | 7 |  |  |  |  |
-| flow (route by make flow on 4 threads, and timing) | 2721 |  |  |  |  |
-| core (mdac_core.toml, extracted core) | 18 | 17 | 11 | 13 |  |
+| ramp, 18.45 us | 665 |  |  |  |  |
+| convert, 8.45 us | 309 | 313 | 294 | 296 |  |
+| loop, 8.15 us | 293 | 319 | 281 | 287 |  |
+| power, 4.45 us and the logic's gate-level run | 226 (174 and 52) |  |  |  |  |
+| wakeup, 3.6 us | 122 | 131 | 116 | 114 |  |
+| powerdown, 7.2 us |  |  |  | 88 |  |
+| late, 3.3 us |  |  |  | 139 |  |
+| stability, ac and noise | 2 | 4 | 2 | 1 |  |
+| block_bias | 12 | 12 | 12 | 12 |  |
+| model | 228 | 234 | 221 | 211 | 8 runs, 124 to 129 |
+| logic | 5 |  |  |  |  |
+| flow (route by make flow on 4 threads, and timing) | 1081 |  |  |  |  |
+| core (mdac_core.toml, extracted core) | 8 | 8 | 4 | 5 |  |
 
-The planted faults: bias_no_startup (block_bias) 70 s, cs_array_radix (model) 309 s, newton_sign (logic) 7 s.
-Simulation adds up to 13,767 s, 3.82 core-hours, against the 3 core-hours that a two-core machine allows, and the
-flow takes 2,721 s more. The model bench takes 1.31 core-hours of it, against the 0.5 that the plan leaves it.
-These misses are listed in `signoff/pending` (ci_cpu, model_cpu, flow_time).
+The planted faults: bias_no_startup (block_bias) 49 s, cs_array_radix (model) 206 s, newton_sign (logic) 6 s.
+Simulation adds up to 6,249 s, 1.74 core-hours, within the 3 core-hours that a two-core machine allows, and the
+flow takes 1,081 s more (the route about 11 minutes beside sign-off). The model bench takes 1,906 s, 0.53
+core-hours, against the 0.5 that the plan leaves it. The run of 75f20db took 13,767 s of simulation and 2,721 s of
+flow on the earlier machine, so CPU time depends on the machine that CI gets; `signoff/pending` keeps ci_cpu and
+flow_time with both figures, and model_cpu.
 
 ## Repository
 
